@@ -1,0 +1,38 @@
+PYTHON ?= python3
+CONFIG := signoff/ennead_front.toml
+RUNDIR := build/runs
+
+.PHONY: all check deps test signoff runs clean
+
+all: check
+
+deps:
+	$(PYTHON) -m pip install --no-cache-dir -r requirements.txt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+check: test signoff
+
+# recorded runs, too long or too specific for ci
+runs: runs/calc_first_cut.txt runs/emitter_impedance.txt runs/signoff_schematic.csv
+
+runs/calc_first_cut.txt: calc/tfd.py
+	{ echo "# $(PYTHON) -m calc.tfd first-cut"; $(PYTHON) -m calc.tfd first-cut; } > $@
+
+# ngspice needs the kit's .spiceinit beside it, so the run is made outside the sources
+runs/emitter_impedance.txt: runs/emitter_impedance.spice cells/*.spice benches/supplies.spice
+	mkdir -p $(RUNDIR)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(RUNDIR)/
+	cd $(RUNDIR) && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/runs/emitter_impedance.spice > emitter_impedance.log 2>&1
+	{ echo "# ngspice -b runs/emitter_impedance.spice (tt, schematic with estimated wire loads)"; \
+	  awk '/^Index|^[0-9]/' $(RUNDIR)/emitter_impedance.log; } > $@
+
+runs/signoff_schematic.csv: build/signoff/ennead_front/spec/values.csv
+	{ echo "# copied from the last 'signoff run $(CONFIG)'"; cat $<; } > $@
+
+clean:
+	rm -rf build .pytest_cache

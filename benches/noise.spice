@@ -1,0 +1,22 @@
+ennead-front noise at 2.44 GHz
+
+.include $ROOT/cells/lna.spice
+.include $ROOT/benches/supplies.spice
+
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+
+* the source resistor is at the circuit's temperature; noise_figure.py refers it to 290 K
+vsrc src 0 dc 0 ac 1
+rsource src rf_in 50
+rload rf_out 0 50 noisy=0
+
+xdut rf_in rf_out vcc 0 iref en lna
+
+.control
+set num_threads=1
+noise v(rf_out) vsrc lin 1 2.44g 2.44g
+setplot noise1
+wrdata noise_in.txt inoise_spectrum
+.endc
+.end

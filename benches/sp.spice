@@ -1,0 +1,26 @@
+ennead-front s-parameters in band
+
+.include $ROOT/cells/lna.spice
+.include $ROOT/benches/supplies.spice
+
+* enable held high through its driver's resistance
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+
+* 50 ohm ports
+vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+vport2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
+
+xdut rf_in rf_out vcc 0 iref en lna
+
+.control
+set num_threads=1
+sp lin 35 2.40g 2.4835g
+let s11db = db(s_1_1)
+let s21db = db(s_2_1)
+let s22db = db(s_2_2)
+meas sp s11_db max s11db from=2.40g to=2.4835g
+meas sp s21_db find s21db at=2.44g
+meas sp s22_db max s22db from=2.40g to=2.4835g
+.endc
+.end
