@@ -27,6 +27,7 @@ bvmax vce_all 0 v = max(max(max(v(vce_q1), v(vce_q2)), max(v(vce_q3), v(vce_qd))
 .control
 set num_threads=1
 option method=gear
+save @q.xdut.xcore.xinput.xq1_01.qnpn13g2[ic] @q.xdut.xcore.xinput.xq2_1.qnpn13g2[ic] @q.xdut.xcore.xfollower.xq3.qnpn13g2[ic] @q.xdut.xcore.xbuffer.xq6.qnpn13g2[ic] @q.xdut.xcore.xmirror.xqref.qnpn13g2[ic] @q.xdut.xcore.xmirror.xqhelp.qnpn13g2[ic]
 save supply_ma vce_all vce_q1 vce_q2 vce_q3 vce_qd vce_q6 vce_qr vce_qh i(vvcc) v(iref) v(xdut.vsw) v(xdut.xcore.base) v(xdut.xcore.vcas) v(xdut.xcore.xbuffer.e6) v(xdut.xcore.xbuffer.b6) v(xdut.xcore.xfollower.e3)
 tran 1n 3u
 meas tran vce_off_v max vce_all from=0.8u to=1u
@@ -41,6 +42,25 @@ meas tran vce_ref_v avg vce_qr from=2.9u to=3u
 meas tran vce_helper_v avg vce_qh from=2.9u to=3u
 meas tran supply_off_ma avg supply_ma from=0.9u to=1u
 meas tran supply_on_ma avg supply_ma from=2.9u to=3u
+* branch currents; q1 and q2 are repeated devices, so one of each is scaled
+meas tran q1_device_a avg @q.xdut.xcore.xinput.xq1_01.qnpn13g2[ic] from=2.9u to=3u
+meas tran q2_device_a avg @q.xdut.xcore.xinput.xq2_1.qnpn13g2[ic] from=2.9u to=3u
+meas tran q3_a avg @q.xdut.xcore.xfollower.xq3.qnpn13g2[ic] from=2.9u to=3u
+meas tran q6_a avg @q.xdut.xcore.xbuffer.xq6.qnpn13g2[ic] from=2.9u to=3u
+meas tran ref_a avg @q.xdut.xcore.xmirror.xqref.qnpn13g2[ic] from=2.9u to=3u
+meas tran helper_a avg @q.xdut.xcore.xmirror.xqhelp.qnpn13g2[ic] from=2.9u to=3u
+let q1 = 24e3*q1_device_a
+let q2 = 2e3*q2_device_a
+let q3 = 1e3*q3_a
+let q6 = 1e3*q6_a
+let ref = 1e3*ref_a
+let helper = 1e3*helper_a
+echo q1_ma = $&q1
+echo q2_ma = $&q2
+echo q3_ma = $&q3
+echo q6_ma = $&q6
+echo ref_ma = $&ref
+echo helper_ma = $&helper
 meas tran iref_pin_v avg v(iref) from=2.9u to=3u
 meas tran vsw_v avg v(xdut.vsw) from=2.9u to=3u
 meas tran q6_emitter_v avg v(xdut.xcore.xbuffer.e6) from=2.9u to=3u

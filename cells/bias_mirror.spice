@@ -14,7 +14,8 @@ xiref_off iref enb gnd gnd sg13_hv_nmos w=10u l=0.45u ng=2 as=1.9p ad=1.7p ps=12
 * reference at q1's density, vce held near 1 V by the level shift
 xrshift iref cref gnd rppd w=1u l=3.7u
 xqref cref bref eref gnd npn13G2 Nx=10
-xreref eref gnd gnd rsil w=1u l=1.85u
+* 24 times the primary's series loss, which q1's emitter also carries at dc
+xreref eref gnd gnd rsil w=3u l=7.5u
 xcref iref gnd cap_cmim w=36u l=36u
 
 * beta helper

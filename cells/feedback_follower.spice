@@ -8,7 +8,7 @@ xrtop vsw b3 gnd rppd w=1u l=14u
 xrbot b3 d3 gnd rppd w=1u l=22u
 xqdiode d3 d3 gnd gnd npn13G2 Nx=1
 
-* follower at 3 mA, emitter near 0.5 V
+* follower near 2.7 mA at tt, emitter high enough for 1.3 V c-e at 1.98 V and 85 C
 xq3 vsw b3 e3 gnd npn13G2 Nx=8
 xrsink e3 gnd gnd rppd w=10u l=7.5u
 

@@ -36,7 +36,7 @@ xq1_24 sense base emit gnd npn13G2 Nx=10
 xcex base emit cap_cmim w=20u l=20u
 
 * rsense lifts the sensed voltage to (rsense + 1/gm2)*ic
-xrsense e2 sense gnd rsil w=6u l=10u
+xrsense e2 sense gnd rsil w=10u l=16.7u
 
 * cascode
 xq2_1 tank vcas e2 gnd npn13G2 Nx=10

@@ -14,6 +14,7 @@ xfollower sense fb vsw gnd feedback_follower
 xbuffer tank rf_out vsw gnd output_buffer
 xtank tank vsw gnd tank_load
 
-* estimated wiring until the core is drawn
+* estimated wiring until the core is drawn; placed here because ngspice can't reach
+* the core's inner nets from the top level, and dropped with the extraction
 xwires rf_in rf_out base emit sense vcas tank vsw fb iref gnd lna_core_wires
 .ends lna_core

@@ -15,8 +15,8 @@ The architecture was reviewed against the specification by hand calculation befo
    * - R1
      - A follower that senses only ic/gm2 can put at most about -0.3 ohm into Q1's emitter, far short of the match.
      - high
-     - Rsense (rsil, 12 ohm) between Q1's collector and Q2's emitter. The emitter impedance reads -1.68 + j5.98 ohm at 2.44 GHz and tt, so the feedback carries a real share of the match.
-     - ``runs/emitter_impedance.txt`` (``make runs/emitter_impedance.txt``); sp bench at ff_cold, S11 -12.0 dB. The polarity fault that must move S11 past -8 dB is not built yet and is listed in ``signoff/pending``.
+     - Rsense (rsil, 12 ohm) between Q1's collector and Q2's emitter. The emitter impedance reads -1.58 + j6.01 ohm at 2.44 GHz and tt, so the feedback carries a real share of the match.
+     - ``runs/emitter_impedance.txt`` (``make runs/emitter_impedance.txt``); sp bench at ff_cold, S11 -11.6 dB. The polarity fault that must move S11 past -8 dB is not built yet and is listed in ``signoff/pending``.
    * - R2
      - With Q = 10 windings the paper's relations call for k^2/n above 1.
      - high
@@ -25,7 +25,7 @@ The architecture was reviewed against the specification by hand calculation befo
    * - R3
      - IIP3 at the first design point misses -8 dBm.
      - high
-     - Q1 at 12.4 mA with Rsense relieving the follower. The schematic compression sweep fits -3.65 dBm at tt. The corner figure belongs to the model, which is not built yet.
+     - Q1 at 12.4 mA with Rsense relieving the follower. The schematic compression sweep fits -3.58 dBm at tt. The corner figure belongs to the model, which is not built yet.
      - compression bench; the model rows are listed in ``signoff/pending``.
    * - R4
      - The mirror's reference exceeds 1.4 V collector-emitter, and iref has no compliance at -40 C.
@@ -35,13 +35,13 @@ The architecture was reviewed against the specification by hand calculation befo
    * - R5
      - Q6 has no headroom at ss_cold when its base-collector junction is reverse biased by the tank swing.
      - high
-     - Q6's base sits 0.1 V below the switched supply and its sink is a resistor. The tank swings 0.41 V peak to peak at -18 dBm and tt.
+     - Q6's base sits 0.1 V below the switched supply and its sink is a resistor. At -18 dBm and tt the tank swings 0.41 V peak to peak and Q6's emitter stays above 0.64 V.
      - compression bench prints q6_emitter_min_v and tank_swing_v at the -18 dBm level.
    * - R6
      - The noise budget left out the feedback path and the 1 + y^2 weight of rb.
      - medium
      - Q1 is 24 devices of Nx = 10. The circuit's y came out near 1.6 rather than 3.6 (see D2), so rb's weight is small.
-     - noise bench: 1.59 dB at tt and 2.30 dB at ss_hot.
+     - noise bench: 1.59 dB at tt and 2.28 dB at ss_hot, with each device's share of F - 1.
    * - R7
      - ngspice holds the source at the circuit temperature, so NF reads low when hot.
      - medium
@@ -50,13 +50,13 @@ The architecture was reviewed against the specification by hand calculation befo
    * - R8
      - S21 falls with temperature and the capacitor corner.
      - medium
-     - Rload is rsil. Lowest S21 is 11.29 dB at ss_cold.
+     - Rload is rsil. Lowest S21 is 11.28 dB at ss_cold.
      - sp bench at every corner; the crossing of wcs capacitors with bcs resistors when hot is not run yet and is listed.
    * - R9
      - mu fails at 0.1 GHz through the output DC block.
      - medium
      - Rterm, 500 ohm rppd at rf_out. The input side needed the same (D4).
-     - stability bench: mu_min 1.108 (ff_hot) to 1.126.
+     - stability bench: mu_min 1.108 (ff_hot) to 1.127.
    * - R10
      - The compression fit depends on its window while the input bias settles.
      - medium
@@ -66,12 +66,12 @@ The architecture was reviewed against the specification by hand calculation befo
      - With en low, Q3, Q6 and the helper see the whole supply across collector and emitter, 1.98 V against the 1.4 V limit.
      - high
      - A 6000 um sg13_hv pMOS header feeds the core, the tank and the tank inductor, and opens with en low. Its drop is 48 mV at 25 mA and ss_hot. An nMOS sinks iref with en low.
-     - op bench: vce_max_v is the worst of both enable states, 0.13 to 0.16 V with en low and 1.26 to 1.28 V with en high.
+     - op bench: vce_max_v is the worst of both enable states, 0.13 to 0.16 V with en low and 1.26 to 1.28 V with en high. Kept as the row vce_disabled.
    * - E2
      - Rb large enough for low noise gives a bias time constant longer than the 5 ns that the model's fit allowed.
      - medium
      - Rb is kept at 1.7 kohm. The compression sweep holds each level 60 ns before its window. The model bench must hold each level for five bias time constants before its recorded 20 ns and fail when two windows disagree.
-     - compression bench window error; the model bench is listed.
+     - compression bench: the row compression_window holds the two fits within 0.2 dB (0.002 dB at tt). The model bench is listed.
    * - D1
      - The headroom budget took VCE1 as Vcas - VBE2 + Ic*Rsense. The drop across Rsense subtracts, so with Vcas at 0.87 vcc Q1 had 0.37 V at ss_cold.
      - high

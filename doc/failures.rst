@@ -16,7 +16,7 @@ Miller capacitance from Rsense
    S21 was 7 dB with Cex at 3.9 pF because the collector swing that Rsense creates multiplies Q1's base-collector capacitance. Cex was cut to 0.6 pF.
 
 Secondary loop resistance
-   With L2 near 0.8 nH the follower's output resistance dominated the secondary loop, the induced voltage lagged by nearly 90 degrees, and no L1 gave a match. L1 and n were searched on the schematic's S-parameters at tt with Cex and Ctank, which settled at L1 = 0.545 nH and n = 0.80. The search was run by hand and is not recorded; the k sweep will record it.
+   With L2 near 0.8 nH the follower's output resistance dominated the secondary loop, the induced voltage lagged by nearly 90 degrees, and no L1 gave a match. L1 and n were searched on the schematic's S-parameters at tt with Cex and Ctank, which settled at L1 = 0.545 nH and n = 0.80. The search was not kept as a script, and the recorded k sweep is still to be built.
 
 Input reflection at 0.1 GHz
    mu' was 1.057 because the base, seen through Cin, reflects 0.946 at 0.1 GHz. A 2 kohm shunt at rf_in brings mu_min to 1.11.

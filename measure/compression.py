@@ -1,29 +1,16 @@
 #!/usr/bin/env python3
 import argparse
 import math
-import os
 import sys
 
 import numpy as np
+
+from measure.figures import MeasureError, parse_number, report, signoff_file
 
 SOURCE_OHM = 50.0
 COMPRESSION_DB = 1.0
 MIN_LEVELS = 4
 MIN_FIT_LEVELS = 3
-
-
-class MeasureError(Exception):
-    pass
-
-
-def parse_number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasureError(f"{what} is not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"{what} is not finite: {text!r}")
-    return value
 
 
 def parse_row(fields, where):
@@ -184,13 +171,6 @@ def measure(path, rload=50.0):
     return figures
 
 
-def default_file():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasureError("SIGNOFF_DIR is not set and no --file was given")
-    return os.path.join(folder, "compression.txt")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Small-signal gain, input 1 dB compression and fitted IIP3 "
@@ -199,16 +179,7 @@ def main(argv=None):
     parser.add_argument("--rload", type=float, default=50.0, help="load resistance in ohm")
     args = parser.parse_args(argv)
 
-    try:
-        path = args.file if args.file else default_file()
-        figures = measure(path, args.rload)
-    except MeasureError as err:
-        print(f"compression: {err}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("compression", lambda: measure(args.file or signoff_file("compression.txt"), args.rload))
 
 
 if __name__ == "__main__":

@@ -4,24 +4,12 @@ import math
 import os
 import sys
 
+from measure.figures import MeasureError, parse_number, report, signoff_file
+
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
 T0 = 290.0
 FREQ_TOLERANCE = 1e-6
-
-
-class MeasureError(Exception):
-    pass
-
-
-def parse_number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasureError(f"{what} is not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"{what} is not finite: {text!r}")
-    return value
 
 
 def read_spectrum(path):
@@ -100,13 +88,6 @@ def noise_figure_db(path, temp_celsius, rs=50.0, freq=2.44e9):
     return 10 * math.log10(max(factor, 1.0))
 
 
-def default_file():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasureError("SIGNOFF_DIR is not set and no --file was given")
-    return os.path.join(folder, "noise_in.txt")
-
-
 def default_temp():
     text = os.environ.get("SIGNOFF_TEMP")
     if text is None or not text.strip():
@@ -125,16 +106,12 @@ def main(argv=None):
     parser.add_argument("--freq", type=float, default=2.44e9, help="frequency in Hz")
     args = parser.parse_args(argv)
 
-    try:
-        path = args.file if args.file else default_file()
+    def compute():
+        path = args.file if args.file else signoff_file("noise_in.txt")
         temp = args.temp if args.temp is not None else default_temp()
-        nf_db = noise_figure_db(path, temp, args.rs, args.freq)
-    except MeasureError as err:
-        print(f"noise_figure: {err}", file=sys.stderr)
-        return 1
+        return {"nf_db": noise_figure_db(path, temp, args.rs, args.freq)}
 
-    print(f"nf_db = {nf_db:.4f}")
-    return 0
+    return report("noise_figure", compute)
 
 
 if __name__ == "__main__":

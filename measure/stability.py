@@ -1,19 +1,16 @@
 #!/usr/bin/env python3
 import argparse
 import math
-import os
 import re
 import sys
 
 import numpy as np
 
+from measure.figures import MeasureError, report, signoff_file
+
 RANGE_TOLERANCE = 0.01
 REFERENCE_OHM = 50.0
 UNIT_SCALE = {"hz": 1.0, "khz": 1e3, "mhz": 1e6, "ghz": 1e9}
-
-
-class MeasureError(Exception):
-    pass
 
 
 def parse_options(fields, where):
@@ -197,21 +194,7 @@ def main(argv=None):
     parser.add_argument("--fmax", type=float, default=20e9, help="highest frequency in Hz")
     args = parser.parse_args(argv)
 
-    try:
-        path = args.file
-        if not path:
-            folder = os.environ.get("SIGNOFF_DIR")
-            if not folder:
-                raise MeasureError("SIGNOFF_DIR is not set and no --file was given")
-            path = os.path.join(folder, "stability.s2p")
-        figures = measure(path, args.fmin, args.fmax)
-    except MeasureError as err:
-        print(f"stability: {err}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("stability", lambda: measure(args.file or signoff_file("stability.s2p"), args.fmin, args.fmax))
 
 
 if __name__ == "__main__":

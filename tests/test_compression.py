@@ -9,18 +9,29 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-SCRIPT = ROOT / "measure" / "compression.py"
 
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(CASES))
 import make_compression_cases  # noqa: E402
 from measure import compression  # noqa: E402
+import script_run  # noqa: E402
 
 FIGURES = ["gain_small_db", "p1db_dbm", "iip3_fit_dbm", "a1", "a3"]
 EARLY_FIGURES = FIGURES + ["iip3_fit_early_dbm", "iip3_window_error_db"]
 
 IIP3_DBM = -5.0
 LOWEST_DBM = -40.0
+
+
+def run_script(*args, env=None):
+    return script_run.run_script("measure.compression", *args, env=env)
+
+
+def read_figures(result, names=FIGURES):
+    return script_run.read_figures(result, list(names))
+
+
+assert_fails = script_run.assert_fails
 
 
 def cubic(a1, pin_dbm, iip3_dbm=IIP3_DBM):
@@ -43,33 +54,10 @@ def exact_p1db_dbm(iip3_dbm=IIP3_DBM, lowest_dbm=LOWEST_DBM):
     return 10 * math.log10(intercept * (1 - 10 ** (-1 / 20) * reference))
 
 
-def run_script(*args, env=None):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    environment.update(env or {})
-    return subprocess.run([sys.executable, str(SCRIPT), *args], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
-
-
 def run_main(capsys, *args):
     returncode = compression.main(list(args))
     captured = capsys.readouterr()
     return subprocess.CompletedProcess(args, returncode, captured.out, captured.err)
-
-
-def read_figures(result, names=FIGURES):
-    assert result.returncode == 0, result.stderr
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split("=")
-        figures[name.strip()] = float(value)
-    assert list(figures) == names
-    return figures
-
-
-def assert_fails(result, text):
-    assert result.returncode != 0
-    assert result.stdout.strip() == ""
-    assert text in result.stderr
 
 
 def case(name):

@@ -10,39 +10,26 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-SCRIPT = ROOT / "measure" / "noise_figure.py"
 
 sys.path.insert(0, str(ROOT))
 from measure import noise_figure  # noqa: E402
+import script_run  # noqa: E402
 
 T0_CELSIUS = 290 - 273.15
 
 
+def run_script(*args, env=None):
+    return script_run.run_script("measure.noise_figure", *args, env=env)
+
+
+read_figures = script_run.read_figures
+
+
+assert_fails = script_run.assert_fails
+
+
 def attenuator_nf_db(loss, temp_celsius):
     return 10 * math.log10(1 + (loss - 1) * (temp_celsius + 273.15) / 290)
-
-
-def run_script(*args, env=None):
-    environment = {key: value for key, value in os.environ.items()
-                   if key not in ("SIGNOFF_DIR", "SIGNOFF_TEMP")}
-    environment.update(env or {})
-    return subprocess.run([sys.executable, str(SCRIPT), *args], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
-
-
-def read_figures(result):
-    assert result.returncode == 0, result.stderr
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split("=")
-        figures[name.strip()] = float(value)
-    return figures
-
-
-def assert_fails(result, text):
-    assert result.returncode != 0
-    assert result.stdout.strip() == ""
-    assert text in result.stderr
 
 
 def run_deck(deck, temp_celsius, folder):

@@ -10,15 +10,26 @@ import skrf
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-SCRIPT = ROOT / "measure" / "stability.py"
 
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(CASES))
 import make_stability_cases  # noqa: E402
 from measure import stability  # noqa: E402
+import script_run  # noqa: E402
 
 GOOD_CASES = ["attenuator_3db.s2p", "line_2db.s2p", "asymmetric.s2p", "asymmetric_swapped.s2p",
               "asymmetric_ma.s2p", "worst_first.s2p", "worst_last.s2p", "unstable.s2p"]
+
+
+def run_script(*args, env=None):
+    return script_run.run_script("measure.stability", *args, env=env)
+
+
+def read_figures(result, names=("mu_min", "mu_min_freq_ghz", "mu_low", "k_factor_min")):
+    return script_run.read_figures(result, list(names))
+
+
+assert_fails = script_run.assert_fails
 
 
 def polar(magnitude, degrees):
@@ -30,29 +41,6 @@ def mu_by_sweep(s11, s21, s12, s22, points=100000):
     gamma = np.exp(2j * np.pi * np.arange(points) / points)
     gamma_out = s22 + s12 * s21 * gamma / (1 - s11 * gamma)
     return 1 / np.max(np.abs(gamma_out))
-
-
-def run_script(*args, env=None):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    environment.update(env or {})
-    return subprocess.run([sys.executable, str(SCRIPT), *args], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
-
-
-def read_figures(result):
-    assert result.returncode == 0, result.stderr
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split("=")
-        figures[name.strip()] = float(value)
-    assert list(figures) == ["mu_min", "mu_min_freq_ghz", "mu_low", "k_factor_min"]
-    return figures
-
-
-def assert_fails(result, text):
-    assert result.returncode != 0
-    assert result.stdout.strip() == ""
-    assert text in result.stderr
 
 
 def factors(name):

@@ -24,21 +24,23 @@ Figures from `signoff run signoff/ennead_front.toml` of the schematic with estim
 
 | Row | Limit | tt | Worst | Worst corner | Source |
 |---|---|---|---|---|---|
-| S21 at 2.44 GHz | at least 10 dB | 12.45 dB | 11.29 dB | ss_cold | schematic, sp bench |
-| S11 over 2.40 to 2.4835 GHz | at most -8 dB | -11.34 dB | -8.47 dB | ss_hot | schematic, sp bench |
-| Noise figure at 2.44 GHz | at most 3.5 dB | 1.59 dB | 2.30 dB | ss_hot | schematic, noise bench |
+| S21 at 2.44 GHz | at least 10 dB | 12.41 dB | 11.28 dB | ss_cold | schematic, sp bench |
+| S11 over 2.40 to 2.4835 GHz | at most -8 dB | -11.29 dB | -8.60 dB | ss_hot | schematic, sp bench |
+| Noise figure at 2.44 GHz | at most 3.5 dB | 1.59 dB | 2.28 dB | ss_hot | schematic, noise bench |
 | mu, 0.1 to 20 GHz | at least 1.05 | 1.111 | 1.108 | ff_hot | schematic, stability bench |
-| Transient gain after enable | at least 10 dB | 12.35 dB | 11.16 dB | ss_cold | schematic, tran bench |
-| Supply power | at most 50 mW | 42.6 mW | | tt only | schematic, tran bench |
+| Transient gain after enable | at least 10 dB | 12.31 dB | 11.14 dB | ss_cold | schematic, tran bench |
+| Supply power | at most 50 mW | 42.3 mW | | tt only | schematic, tran bench |
 | Largest DC collector-emitter voltage, 1.98 V and 85 C, both enable states | at most 1.4 V | | 1.282 V | ss | schematic, op bench |
-| S21, 20 mismatch samples | at least 10 dB | 12.20 dB least | | tt | schematic, sp bench |
-| S11, 20 mismatch samples | at most -8 dB | -10.84 dB worst | | tt | schematic, sp bench |
+| S21, 20 mismatch samples | at least 10 dB | 12.17 dB least | | tt | schematic, sp bench |
+| S11, 20 mismatch samples | at most -8 dB | -10.78 dB worst | | tt | schematic, sp bench |
 | Noise figure, stretch | at most 2.8 dB | 1.59 dB | | tt | schematic, noise bench |
-| Input 1 dB compression, stretch | at least -18 dBm | -13.1 dBm | | tt | schematic, compression bench |
+| Input 1 dB compression, stretch | at least -18 dBm | -13.0 dBm | | tt | schematic, compression bench |
 | IIP3 at 2.440/2.441 GHz | at least -8 dBm | not measured | | | model, not built |
 | Model S21 against transistors | at most 0.5 dB | not measured | | | model, not built |
+| Largest collector-emitter voltage with en low, own row | at most 1.4 V | | 0.164 V | ss | schematic, op bench |
+| IIP3 fit window difference, own row | at most 0.2 dB | 0.002 dB | | tt | schematic, compression bench |
 
-The schematic compression sweep at tt fits an IIP3 of -3.65 dBm from a cubic fitted to its levels below the 1 dB point (compression bench, `iip3_fit_dbm`). That figure is not the specification's row, which is judged on the model.
+The schematic compression sweep at tt fits an IIP3 of -3.58 dBm from a cubic fitted to its levels below the 1 dB point (compression bench, `iip3_fit_dbm`). That figure is not the specification's row, which is judged on the model.
 
 Every open item of the specification, with its reason, is listed in `signoff/pending`, which CI prints.
 
