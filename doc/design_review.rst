@@ -70,7 +70,7 @@ The architecture was reviewed against the specification by hand calculation befo
    * - E2
      - Rb large enough for low noise gives a bias time constant longer than the 5 ns that the model's fit allowed.
      - medium
-     - Rb is kept at 1.7 kohm. The compression sweep holds each level 60 ns before its window. The model bench must hold each level for five bias time constants before its recorded 20 ns and fail when two windows disagree.
+     - Rb is kept at 1.7 kohm, whose share of F - 1 is 0.030 at tt. The bias time constant itself was not measured. The compression sweep holds each level 40 ns before two windows of 48 cycles and fits both. The model bench must hold each level for five bias time constants before its recorded 20 ns and fail when two windows disagree.
      - compression bench: the row compression_window holds the two fits within 0.2 dB (0.002 dB at tt). The model bench is listed.
    * - D1
      - The headroom budget took VCE1 as Vcas - VBE2 + Ic*Rsense. The drop across Rsense subtracts, so with Vcas at 0.87 vcc Q1 had 0.37 V at ss_cold.
