@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from measure.figures import MeasureError, parse_number, report, signoff_file
+from measure.figures import MeasureError, finite_figures, parse_number, report, signoff_file
 
 SOURCE_OHM = 50.0
 COMPRESSION_DB = 1.0
@@ -165,10 +165,7 @@ def measure(path, rload=50.0):
         figures["iip3_fit_early_dbm"] = early_iip3
         figures["iip3_window_error_db"] = abs(iip3 - early_iip3)
 
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise MeasureError(f"{path}: {name} is not finite ({value})")
-    return figures
+    return finite_figures(path, figures)
 
 
 def main(argv=None):

@@ -17,6 +17,13 @@ def parse_number(text, what):
     return value
 
 
+def finite_figures(path, figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}: {name} is not finite ({value})")
+    return figures
+
+
 def signoff_file(name):
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from measure.figures import MeasureError, report, signoff_file
+from measure.figures import MeasureError, finite_figures, report, signoff_file
 
 RANGE_TOLERANCE = 0.01
 REFERENCE_OHM = 50.0
@@ -180,10 +180,7 @@ def measure(path, fmin=0.1e9, fmax=20e9):
         "mu_low": float(least[0]),
         "k_factor_min": float(np.min(k_factor)),
     }
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise MeasureError(f"{path}: {name} is not finite ({value})")
-    return figures
+    return finite_figures(path, figures)
 
 
 def main(argv=None):
