@@ -22,7 +22,7 @@ bout_q out_q 0 v = v(rf_out)*sin(2*pi*freq*time)
 .control
 set num_threads=1
 option method=gear
-save out_i out_q v(xdut.xcore.xbuffer.e6) v(xdut.xcore.xbuffer.b6) v(xdut.tank)
+save out_i out_q v(xdut.xcore.xbody.xbuffer.e6) v(xdut.xcore.xbody.xbuffer.b6) v(xdut.tank)
 echo "# pin_dbm vout_peak_v vout_peak_early_v" > compression.txt
 let t_stop = 80e-9
 let t_mid = t_stop - 48/2.44e9
@@ -40,7 +40,7 @@ foreach pin -40 -30 -25 -20 -18 -16 -15 -14 -13 -12 -11 -10 -8
   let early = 2*sqrt(early_i^2 + early_q^2)/(t_mid - t_early)
   echo "$pin $&late $&early" >> compression.txt
   if $pin = -18
-    meas tran q6_emitter_min_v min v(xdut.xcore.xbuffer.e6) from=$&t_mid to=$&t_stop
+    meas tran q6_emitter_min_v min v(xdut.xcore.xbody.xbuffer.e6) from=$&t_mid to=$&t_stop
     meas tran tank_swing_v pp v(xdut.tank) from=$&t_mid to=$&t_stop
   end
 end

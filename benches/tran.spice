@@ -19,7 +19,7 @@ xdut rf_in rf_out vcc 0 iref en lna
 bsupply supply_ma 0 v = -1e3*i(vvcc)
 bpower power 0 v = -1e3*i(vvcc)*v(vcc)
 
-bq1 vce_q1 0 v = v(xdut.xcore.sense) - v(xdut.emit)
+bq1 vce_q1 0 v = v(xdut.xcore.xbody.sense) - v(xdut.emit)
 
 * supply current through a 2 ns low-pass, so the tone's ripple does not cross the settling level
 bfilter 0 supply_lp i = -1e3*i(vvcc)

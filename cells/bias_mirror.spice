@@ -23,7 +23,31 @@ xqhelp vsw iref bb gnd npn13G2 Nx=1
 xrpull bb gnd gnd rppd w=0.5u l=15u
 xcbb bb gnd cap_cmim w=45u l=45u
 
-* base resistors, 24:1 as the device count
-xrbref bb bref gnd rppd w=1u l=156.8u
+* base resistors from one rppd unit, 24 in series for the reference, so that the
+* ratio holds through the contact resistance and the units match side by side
+xrbref_01 bb rbref_01 gnd rppd w=1u l=6.4u
+xrbref_02 rbref_01 rbref_02 gnd rppd w=1u l=6.4u
+xrbref_03 rbref_02 rbref_03 gnd rppd w=1u l=6.4u
+xrbref_04 rbref_03 rbref_04 gnd rppd w=1u l=6.4u
+xrbref_05 rbref_04 rbref_05 gnd rppd w=1u l=6.4u
+xrbref_06 rbref_05 rbref_06 gnd rppd w=1u l=6.4u
+xrbref_07 rbref_06 rbref_07 gnd rppd w=1u l=6.4u
+xrbref_08 rbref_07 rbref_08 gnd rppd w=1u l=6.4u
+xrbref_09 rbref_08 rbref_09 gnd rppd w=1u l=6.4u
+xrbref_10 rbref_09 rbref_10 gnd rppd w=1u l=6.4u
+xrbref_11 rbref_10 rbref_11 gnd rppd w=1u l=6.4u
+xrbref_12 rbref_11 rbref_12 gnd rppd w=1u l=6.4u
+xrbref_13 rbref_12 rbref_13 gnd rppd w=1u l=6.4u
+xrbref_14 rbref_13 rbref_14 gnd rppd w=1u l=6.4u
+xrbref_15 rbref_14 rbref_15 gnd rppd w=1u l=6.4u
+xrbref_16 rbref_15 rbref_16 gnd rppd w=1u l=6.4u
+xrbref_17 rbref_16 rbref_17 gnd rppd w=1u l=6.4u
+xrbref_18 rbref_17 rbref_18 gnd rppd w=1u l=6.4u
+xrbref_19 rbref_18 rbref_19 gnd rppd w=1u l=6.4u
+xrbref_20 rbref_19 rbref_20 gnd rppd w=1u l=6.4u
+xrbref_21 rbref_20 rbref_21 gnd rppd w=1u l=6.4u
+xrbref_22 rbref_21 rbref_22 gnd rppd w=1u l=6.4u
+xrbref_23 rbref_22 rbref_23 gnd rppd w=1u l=6.4u
+xrbref_24 rbref_23 bref gnd rppd w=1u l=6.4u
 xrb bb base gnd rppd w=1u l=6.4u
 .ends bias_mirror
