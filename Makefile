@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/ennead_front.toml
 RUNDIR := build/runs
 
-.PHONY: all check deps test signoff runs clean
+.PHONY: all check deps test signoff runs crossings clean
 
 all: check
 
@@ -31,8 +31,30 @@ runs/emitter_impedance.txt: runs/emitter_impedance.spice cells/*.spice benches/s
 	{ echo "# ngspice -b runs/emitter_impedance.spice (tt, schematic with estimated wire loads)"; \
 	  awk '/^Index|^[0-9]/' $(RUNDIR)/emitter_impedance.log; } > $@
 
+# every bench at the crossings of the specification's ranges, on the wired schematic;
+# missed rows are recorded as signoff sim words them, and a run that fails fails the target
+crossings:
+	$(PYTHON) runs/crossings.py --jobs 3
+
 runs/signoff_schematic.csv: build/signoff/ennead_front/spec/values.csv
 	{ echo "# copied from the last 'signoff run $(CONFIG)'"; cat $<; } > $@
 
 clean:
 	rm -rf build .pytest_cache
+
+# the match redesigned over k on the wired schematic at tt, three simulations at a time
+.PHONY: k-sweep
+k-sweep:
+	$(PYTHON) runs/k_sweep.py
+
+# core layout, drawn from the kit's pcells
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+.PHONY: layout layout-plot
+
+layout:
+	klayout -zz -r layout/lna_core.py
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py

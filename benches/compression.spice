@@ -1,7 +1,7 @@
 ennead-front compression sweep at 2.44 GHz
 
-.include $ROOT/cells/lna.spice
-.include $ROOT/benches/supplies.spice
+.include corner.spice
+.include wired.spice
 
 ven en_drive 0 {vdd}
 ren en_drive en 1k
@@ -12,7 +12,7 @@ vsrc src 0 dc 0 sin(0 {emf} {freq})
 rsource src rf_in 50
 rload rf_out 0 50
 
-xdut rf_in rf_out vcc 0 iref en lna
+xdut rf_in rf_out vcc 0 iref en lna_wired
 
 bout_i out_i 0 v = v(rf_out)*cos(2*pi*freq*time)
 bout_q out_q 0 v = v(rf_out)*sin(2*pi*freq*time)

@@ -14,7 +14,7 @@ rload rf_out 0 50
 xdut rf_in rf_out vcc 0 iref en lna
 
 * c-e voltage of every npn13G2, by its collector and emitter nets
-bq1 vce_q1 0 v = v(xdut.xcore.xbody.sense) - v(xdut.emit)
+bq1 vce_q1 0 v = v(xdut.xcore.sense) - v(xdut.emit)
 bq2 vce_q2 0 v = v(xdut.tank) - v(xdut.xcore.xbody.xinput.e2)
 bq3 vce_q3 0 v = v(xdut.vsw) - v(xdut.xcore.xbody.xfollower.e3)
 bqd vce_qd 0 v = v(xdut.xcore.xbody.xfollower.d3)
@@ -27,8 +27,11 @@ bvmax vce_all 0 v = max(max(max(v(vce_q1), v(vce_q2)), max(v(vce_q3), v(vce_qd))
 .control
 set num_threads=1
 option method=gear
+* with en low, sense and q2's emitter are held only by junction leakage and the op
+* can fail to converge; 1 Tohm to ground at every node, the size of gmin, holds them
+option rshunt=1e12
 save @q.xdut.xcore.xbody.xinput.xq1_01.qnpn13g2[ic] @q.xdut.xcore.xbody.xinput.xq2_1.qnpn13g2[ic] @q.xdut.xcore.xbody.xfollower.xq3.qnpn13g2[ic] @q.xdut.xcore.xbody.xbuffer.xq6.qnpn13g2[ic] @q.xdut.xcore.xbody.xmirror.xqref.qnpn13g2[ic] @q.xdut.xcore.xbody.xmirror.xqhelp.qnpn13g2[ic]
-save supply_ma vce_all vce_q1 vce_q2 vce_q3 vce_qd vce_q6 vce_qr vce_qh i(vvcc) v(iref) v(xdut.vsw) v(xdut.xcore.xbody.base) v(xdut.xcore.xbody.vcas) v(xdut.xcore.xbody.xbuffer.e6) v(xdut.xcore.xbody.xbuffer.b6) v(xdut.xcore.xbody.xfollower.e3)
+save supply_ma vce_all vce_q1 vce_q2 vce_q3 vce_qd vce_q6 vce_qr vce_qh i(vvcc) v(iref) v(xdut.vsw) v(xdut.xcore.base) v(xdut.xcore.vcas) v(xdut.xcore.xbody.xbuffer.e6) v(xdut.xcore.xbody.xbuffer.b6) v(xdut.xcore.xbody.xfollower.e3)
 tran 1n 3u
 meas tran vce_off_v max vce_all from=0.8u to=1u
 meas tran vce_on_v max vce_all from=2.8u to=3u

@@ -6,7 +6,9 @@ xinvn enb en gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u p
 
 * header, 50 mV at 25 mA and ss_hot; open with en low so that no npn13G2 sees vcc across c-e
 xheader vsw enb vcc vcc sg13_hv_pmos w=6000u l=0.4u ng=600 as=1020p ad=1020p ps=6204u pd=6204u
-xcvsw vsw gnd cap_cmim w=80u l=80u
+* two 80 x 40 um plates, since one mim device may not exceed 5625 um2 (MIM.g)
+xcvsw_1 vsw gnd cap_cmim w=80u l=40u
+xcvsw_2 vsw gnd cap_cmim w=80u l=40u
 
 * iref sunk to ground with en low
 xiref_off iref enb gnd gnd sg13_hv_nmos w=10u l=0.45u ng=2 as=1.9p ad=1.7p ps=12.8u pd=10.68u
@@ -21,7 +23,6 @@ xcref iref gnd cap_cmim w=36u l=36u
 * beta helper
 xqhelp vsw iref bb gnd npn13G2 Nx=1
 xrpull bb gnd gnd rppd w=0.5u l=15u
-xcbb bb gnd cap_cmim w=45u l=45u
 
 * base resistors from one rppd unit, 24 in series for the reference, so that the
 * ratio holds through the contact resistance and the units match side by side

@@ -13,5 +13,7 @@ xq3 vsw b3 e3 gnd npn13G2 Nx=8
 xrsink e3 gnd gnd rppd w=10u l=7.5u
 
 * into the secondary
-xcfb2 e3 fb_drive cap_cmim w=80u l=80u
+* two 80 x 40 um plates, since one mim device may not exceed 5625 um2 (MIM.g)
+xcfb2_1 e3 fb_drive cap_cmim w=80u l=40u
+xcfb2_2 e3 fb_drive cap_cmim w=80u l=40u
 .ends feedback_follower

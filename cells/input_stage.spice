@@ -1,7 +1,9 @@
 .subckt input_stage rf_in base emit sense vcas tank gnd
 
 * dc block, part of the reactance that the feedback cancels
-xcin rf_in base cap_cmim w=80u l=80u
+* two 80 x 40 um plates, since one mim device may not exceed 5625 um2 (MIM.g)
+xcin_1 rf_in base cap_cmim w=80u l=40u
+xcin_2 rf_in base cap_cmim w=80u l=40u
 
 * low-frequency termination; the base alone reflects 0.95 at 0.1 GHz, which leaves mu' at 1.06
 xrshunt rf_in gnd gnd rppd w=0.5u l=3.7u

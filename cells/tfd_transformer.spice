@@ -1,7 +1,8 @@
 .subckt tfd_transformer emit fb gnd
 
 * lumped, each winding q = 10 at 2.44 GHz from a fixed series loss
-.param lprimary=0.545n
+* l1 re-centred on the real-part match after rload grew, s11 at ss_hot the worst
+.param lprimary=0.58n
 .param turns=0.80
 .param coupling=0.4
 .param lsecondary={lprimary*turns*turns/(coupling*coupling)}

@@ -26,3 +26,15 @@ Follower collector-emitter voltage
 
 Collector-emitter voltage with en low
    Q3, Q6 and the helper saw the whole supply with en low. A pMOS header now removes the supply from the core with en low.
+
+Gain at slow transistors with fast passives
+   At ss, 1.62 V and -40 C with bcs resistors and capacitors (hbt wcs), S21 was 9.75 dB and the transient gain 9.68 dB (``runs/crossings_before_mend.csv``). At a fixed bias current the gain follows Rload, and rsil is 14% low at bcs, while the lock's corners pair slow transistors with slow passives only. Rload was lengthened from 42 um to 58.8 um and L1 moved from 0.545 nH to 0.58 nH to re-centre the real-part match. S21 is now 11.67 dB at that crossing, which stays in ``signoff/ennead_front.toml`` as the corner ss_bcs_cold.
+
+Operating point with en low after the core split
+   Once the wire-load capacitors left lna_core, the op bench's en-low operating point stopped converging, because sense and Q2's emitter were then held only by junction leakage. The op and tran benches set rshunt to 1 Tohm, the size of gmin, so that every node has a DC path.
+
+Probe paths that read zero
+   After the split, sense, base and vcas are ports of the body and carry the core's net names (``xdut.xcore.sense``), not the body's inner names. A B-source that names a node that does not exist reads 0 V without an error, and the op bench's Q1 collector-emitter figure dropped out of the maximum silently. The probe paths were corrected, and a new path is checked by printing its value once.
+
+Ringing in the beta-helper mirror
+   A 5% step of iref made the supply current rise to 0.83 of its change within 6 ns, fall back to 0.61 and creep up over 50 ns, with a reversal of 52% of the change at ff, 1.98 V and -40 C with wcs passives (mirror_step bench). The 3 pF cap_cmim at the helper's emitter (Cbb) formed a second pole with the helper's 200 ohm emitter resistance. Cbb was removed, which brought the reversal to 22% there and did not raise NF. Its overshoot beyond the settled change stays below 1% at every corner and crossing.

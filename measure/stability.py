@@ -2,59 +2,59 @@ import argparse
 import math
 import re
 import sys
+import warnings
 
 import numpy as np
+import skrf
 
 from measure.figures import MeasureError, finite_figures, report, signoff_file
 
 RANGE_TOLERANCE = 0.01
 REFERENCE_OHM = 50.0
-UNIT_SCALE = {"hz": 1.0, "khz": 1e3, "mhz": 1e6, "ghz": 1e9}
 
 
-def parse_options(fields, where):
-    unit = "ghz"
-    parameter = "s"
-    form = "ma"
-    reference = None
+def check_rows(path, lines):
+    """Row checks for a version 1 file, which skrf does not make.
 
-    position = 1
-    while position < len(fields):
-        word = fields[position].lower()
-        if word in UNIT_SCALE:
-            unit = word
-        elif word in ("s", "y", "z", "h", "g"):
-            parameter = word
-        elif word in ("ri", "ma", "db"):
-            form = word
-        elif word == "r":
-            if position + 1 >= len(fields):
-                raise MeasureError(f"{where}: option line has R without a value")
-            try:
-                reference = float(fields[position + 1])
-            except ValueError:
-                raise MeasureError(
-                    f"{where}: reference impedance {fields[position + 1]!r} is not a number") from None
-            position += 1
-        else:
-            raise MeasureError(f"{where}: unknown option {fields[position]!r}")
-        position += 1
+    skrf pools the numbers of every data line and cuts them into rows by
+    count, so a short row and a long row can cancel, and it reads every row
+    after a fall in frequency as noise data.
+    """
+    option_line = False
+    last_freq = None
+    noise = False
+    for number, line in enumerate(lines, start=1):
+        where = f"{path}:{number}"
+        text = line.split("!", 1)[0].strip()
+        if not text:
+            continue
 
-    if parameter != "s":
-        raise MeasureError(f"{where}: {parameter.upper()} parameters, S parameters expected")
-    if reference is None:
-        reference = REFERENCE_OHM
-    if not math.isclose(reference, REFERENCE_OHM, rel_tol=1e-9):
-        raise MeasureError(f"{where}: reference impedance {reference:g} ohm, 50 ohm expected")
-    return UNIT_SCALE[unit], form
+        if text.startswith("["):
+            return
+        if text.startswith("#"):
+            option_line = True
+            continue
+        if not option_line:
+            raise MeasureError(f"{where}: data before the '#' option line")
 
+        try:
+            values = [float(field) for field in text.split()]
+        except ValueError:
+            raise MeasureError(f"{where}: non-numeric value in {text!r}") from None
 
-def to_complex(first, second, form):
-    if form == "ri":
-        return first + 1j * second
-    if form == "db":
-        first = 10 ** (first / 20)
-    return first * np.exp(1j * np.radians(second))
+        # a 2-port file may end in a noise block of 5 values a row
+        if last_freq is not None and values[0] < last_freq and not noise:
+            if len(values) != 5:
+                raise MeasureError(f"{where}: frequencies are not strictly increasing")
+            noise = True
+        expected = 5 if noise else 9
+        if len(values) != expected:
+            what = "noise row holds 5" if noise else "2-port row holds 9 (frequency and S11, S21, S12, S22 as pairs)"
+            raise MeasureError(f"{where}: {len(values)} values, a {what}")
+        last_freq = values[0]
+
+    if not option_line:
+        raise MeasureError(f"{path}: no '#' option line")
 
 
 def read_touchstone(path):
@@ -62,69 +62,42 @@ def read_touchstone(path):
     match = re.search(r"\.s(\d+)p$", path, re.IGNORECASE)
     if match and int(match.group(1)) != 2:
         raise MeasureError(f"{path}: {match.group(1)}-port file, 2-port expected")
+    if not match and not path.lower().endswith(".ts"):
+        raise MeasureError(f"{path}: name ends in neither .s2p nor .ts (Touchstone 2)")
 
     try:
-        with open(path, encoding="ascii") as handle:
+        with open(path, encoding="latin-1") as handle:
             lines = handle.read().splitlines()
-    except (OSError, UnicodeDecodeError) as err:
+    except OSError as err:
         raise MeasureError(f"cannot read {path}: {err}") from None
+    check_rows(path, lines)
 
-    scale = None
-    form = None
-    rows = []
-    for number, line in enumerate(lines, start=1):
-        where = f"{path}:{number}"
-        text = line.split("!", 1)[0].strip()
-        if not text:
-            continue
+    # read_touchstone, because Network(path) tries to unpickle the file first
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")
+            network = skrf.Network()
+            network.read_touchstone(path)
+    except (ValueError, KeyError, IndexError) as err:
+        detail = str(err).strip().splitlines()[0] if str(err).strip() else type(err).__name__
+        raise MeasureError(f"{path}: not a readable Touchstone file ({detail})") from None
 
-        if text.startswith("#"):
-            if scale is not None:
-                raise MeasureError(f"{where}: second option line")
-            if rows:
-                raise MeasureError(f"{where}: option line after data")
-            scale, form = parse_options(text.split(), where)
-            continue
-
-        if text.startswith("["):
-            keyword = re.match(r"\[number of ports\]\s*(\S+)", text, re.IGNORECASE)
-            if keyword and keyword.group(1) != "2":
-                raise MeasureError(f"{where}: {keyword.group(1)} ports, 2-port expected")
-            raise MeasureError(f"{where}: Touchstone 2 keyword lines are not supported")
-
-        if scale is None:
-            raise MeasureError(f"{where}: data before the '#' option line")
-
-        fields = text.split()
-        if len(fields) != 9:
-            raise MeasureError(
-                f"{where}: {len(fields)} values, a 2-port row holds 9 "
-                "(frequency and S11, S21, S12, S22 as pairs)")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{where}: non-numeric value in {text!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{where}: non-finite value in {text!r}")
-        rows.append(values)
-
-    if scale is None:
-        raise MeasureError(f"{path}: no '#' option line")
-    if not rows:
+    if network.nports != 2:
+        raise MeasureError(f"{path}: {network.nports}-port data, 2-port expected")
+    if len(network.f) == 0:
         raise MeasureError(f"{path}: no data rows")
+    reference = network.z0[network.z0 != REFERENCE_OHM]
+    if reference.size:
+        value = reference[0].real if reference[0].imag == 0 else reference[0]
+        raise MeasureError(f"{path}: reference impedance {value:g} ohm, 50 ohm expected")
 
-    data = np.array(rows)
-    freq = data[:, 0] * scale
+    freq = network.f
+    s = network.s
+    bad = ~np.isfinite(freq) | ~np.all(np.isfinite(s), axis=(1, 2))
+    if np.any(bad):
+        raise MeasureError(f"{path}: non-finite value at {freq[bad][0] / 1e9:g} GHz")
     if freq[0] < 0 or np.any(np.diff(freq) <= 0):
         raise MeasureError(f"{path}: frequencies are not strictly increasing")
-
-    # column order of a 2-port row is S11, S21, S12, S22
-    pairs = [to_complex(data[:, 1 + 2 * k], data[:, 2 + 2 * k], form) for k in range(4)]
-    s = np.empty((len(freq), 2, 2), dtype=complex)
-    s[:, 0, 0] = pairs[0]
-    s[:, 1, 0] = pairs[1]
-    s[:, 0, 1] = pairs[2]
-    s[:, 1, 1] = pairs[3]
     return freq, s
 
 
@@ -177,8 +150,13 @@ def measure(path, fmin=0.1e9, fmax=20e9):
         "mu_min": float(least[worst]),
         "mu_min_freq_ghz": float(freq[worst] / 1e9),
         "mu_low": float(least[0]),
-        "k_factor_min": float(np.min(k_factor)),
     }
+
+    # K is infinite where S12 S21 = 0, while mu and mu' stay defined there,
+    # so K is reported over the frequencies where it is finite, if any
+    finite_k = k_factor[np.isfinite(k_factor)]
+    if finite_k.size:
+        figures["k_factor_min"] = float(np.min(finite_k))
     return finite_figures(path, figures)
 
 

@@ -149,6 +149,55 @@ def test_potentially_unstable():
     assert figures["mu_low"] == pytest.approx(expected, abs=1e-5)
 
 
+def test_unilateral():
+    # S12 = 0: K is infinite, mu = 1/|S22| = 1/0.3 and mu' = 1/|S11| = 1/0.5
+    _, mu, mu_prime, k_factor = factors("unilateral.s2p")
+    assert np.allclose(mu, 1 / 0.3, atol=1e-6)
+    assert np.allclose(mu_prime, 2.0, atol=1e-6)
+    assert np.all(np.isinf(k_factor))
+
+    _, swapped_mu, swapped_mu_prime, _ = factors("unilateral_swapped.s2p")
+    assert np.allclose(swapped_mu, 2.0, atol=1e-6)
+    assert np.allclose(swapped_mu_prime, 1 / 0.3, atol=1e-6)
+
+    for name in ("unilateral.s2p", "unilateral_swapped.s2p"):
+        figures = read_figures(run_script("--file", str(CASES / name)), names=("mu_min", "mu_min_freq_ghz", "mu_low"))
+        assert figures["mu_min"] == pytest.approx(2.0, abs=1e-5)
+        assert figures["mu_low"] == pytest.approx(2.0, abs=1e-5)
+
+
+def test_unilateral_in_part():
+    # unilateral up to 10 GHz (mu' = 2, mu = 5), the asymmetric two-port above
+    figures = read_figures(run_script("--file", str(CASES / "unilateral_low.s2p")))
+    assert figures["mu_low"] == pytest.approx(2.0, abs=1e-5)
+    assert figures["mu_min"] == pytest.approx(1.673837, abs=1e-5)
+    assert figures["mu_min_freq_ghz"] == pytest.approx(10.05, abs=1e-6)
+    assert figures["k_factor_min"] == pytest.approx(3.684202, abs=1e-5)
+
+
+# forms that scikit-rf reads and the old reader refused
+
+def test_z_parameters():
+    freq, mu, mu_prime, k_factor = factors("z_parameters.s2p")
+    assert np.allclose(mu, 2.0, atol=1e-6) and np.allclose(mu_prime, 2.0, atol=1e-6)
+    assert np.allclose(k_factor, 1.25, atol=1e-6)
+
+
+@pytest.mark.parametrize("name", ["touchstone2.s2p", "second_option_line.s2p", "noise_block.s2p",
+                                  "degree_sign.s2p"])
+def test_same_as_asymmetric(name):
+    _, mu, mu_prime, k_factor = factors("asymmetric.s2p")
+    freq, other_mu, other_mu_prime, other_k = factors(name)
+    assert len(freq) == 51
+    assert np.allclose(other_mu, mu) and np.allclose(other_mu_prime, mu_prime) and np.allclose(other_k, k_factor)
+    assert np.allclose(other_mu_prime, 1.673837, atol=1e-5)
+
+
+def test_name_without_extension(tmp_path):
+    shutil.copy(CASES / "asymmetric.s2p", tmp_path / "asymmetric.txt")
+    assert_fails(run_script("--file", str(tmp_path / "asymmetric.txt")), "neither .s2p nor .ts")
+
+
 def test_ngspice_attenuator(tmp_path):
     ngspice = shutil.which("ngspice")
     if ngspice is None:
@@ -184,6 +233,13 @@ def test_missing_folder():
     ("reference_75.s2p", "reference impedance 75 ohm"),
     ("narrow_band.s2p", "does not cover 0.1 to 20 GHz"),
     ("one_port.s1p", "1-port file"),
+    ("no_option_line.s2p", "no_option_line.s2p:5: data before the '#' option line"),
+    ("option_after_data.s2p", "option_after_data.s2p:5: data before the '#' option line"),
+    ("option_order.s2p", "illegal format value hz"),
+    ("second_sweep.s2p", "second_sweep.s2p:56: frequencies are not strictly increasing"),
+    ("repeated_frequency.s2p", "frequencies are not strictly increasing"),
+    ("split_row.s2p", "split_row.s2p:17: 5 values"),
+    ("offset_rows.s2p", "offset_rows.s2p:13: 8 values"),
 ])
 def test_bad_file(name, text):
     assert_fails(run_script("--file", str(CASES / name)), text)
