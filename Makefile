@@ -1,8 +1,9 @@
 PYTHON ?= python3
 CONFIG := signoff/ennead_front.toml
+CONFIGS := signoff/lna_core.toml $(CONFIG)
 RUNDIR := build/runs
 
-.PHONY: all check deps test signoff runs crossings clean
+.PHONY: all check deps test signoff runs crossings compression-extracted wire-loads clean
 
 all: check
 
@@ -12,8 +13,9 @@ deps:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# both configurations run whole, and either one's failure fails the target
+signoff: layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 
@@ -35,6 +37,16 @@ runs/emitter_impedance.txt: runs/emitter_impedance.spice cells/*.spice benches/s
 # missed rows are recorded as signoff sim words them, and a run that fails fails the target
 crossings:
 	$(PYTHON) runs/crossings.py --jobs 3
+
+# wire loads of the schematic-only wrapper from the extracted core, and the gap that remains
+wire-loads: layout
+	signoff extract signoff/lna_core.toml lna_core
+	$(PYTHON) -m layout.wire_loads
+	$(PYTHON) runs/wire_load_gap.py
+
+# the compression sweep on the extracted core at tt, recorded with its failures
+compression-extracted: layout
+	$(PYTHON) runs/compression_extracted.py
 
 runs/signoff_schematic.csv: build/signoff/ennead_front/spec/values.csv
 	{ echo "# copied from the last 'signoff run $(CONFIG)'"; cat $<; } > $@

@@ -9,7 +9,8 @@ root=$PWD
 cd "$SIGNOFF_DIR"
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" .
 { cat "$SIGNOFF_HEADER"; echo ".option reltol=1e-4"; } > corner.spice
-{ echo ".include $root/cells/lna_wired.spice"; echo ".include $root/benches/supplies.spice"; } > wired.spice
+{ for file in cells/lna_core_wired.spice cells/tfd_transformer.spice cells/tank_inductor.spice benches/supplies.spice; do
+      echo ".include $root/$file"; done; } > wired.spice
 { echo ".include $SIGNOFF_NETLIST"; echo ".include $root/cells/tfd_transformer.spice"
   echo ".include $root/cells/tank_inductor.spice"; echo ".include $root/benches/supplies.spice"; } > netlist.spice
 rm -f compression.txt

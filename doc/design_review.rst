@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed against the specification by hand calculation before any circuit was drawn. A second reading of the architecture added cases E1 and E2, and the first simulations of the circuit added D1 to D4. Each finding below gives its failing case, its severity, the fix, and the run or test that covers it. Figures come from the schematic with estimated wire loads unless a row says otherwise.
+The architecture was reviewed against the specification by hand calculation before any circuit was drawn. A second reading of the architecture added cases E1 and E2, and the first simulations of the circuit added D1 to D4. The first cut was then run at its corners and at the crossings of the specification's ranges, and the plan for the drawn core and the model was read again, which added V1 to V13. Each finding below gives its failing case, its severity, the fix, and the run or test that covers it. Figures come from the schematic with estimated wire loads unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The architecture was reviewed against the specification by hand calculation befo
      - A follower that senses only ic/gm2 can put at most about -0.3 ohm into Q1's emitter, far short of the match.
      - high
      - Rsense (rsil, 12 ohm) between Q1's collector and Q2's emitter. The emitter impedance reads -1.58 + j6.01 ohm at 2.44 GHz and tt, so the feedback carries a real share of the match.
-     - ``runs/emitter_impedance.txt`` (``make runs/emitter_impedance.txt``); sp bench at ff_cold, S11 -11.6 dB. The polarity fault that must move S11 past -8 dB is not built yet and is listed in ``signoff/pending``.
+     - ``runs/emitter_impedance.txt`` (``make runs/emitter_impedance.txt``); sp bench at ff_cold, S11 -11.6 dB. The planted fault ``tests/faults/transformer_polarity.patch`` reverses the secondary and must fail the S11 row (S11 -6.2 dB at tt on the schematic).
    * - R2
      - With Q = 10 windings the paper's relations call for k^2/n above 1.
      - high
      - The calculator carries the winding loss, the follower gain and Rsense. The circuit settled at k = 0.4, n = 0.80 and L1 = 0.545 nH, so k^2/n = 0.20.
-     - ``tests/test_calc.py``; the recorded k sweep is not built yet and is listed.
+     - ``tests/test_calc.py``; ``runs/k_sweep.csv``.
    * - R3
      - IIP3 at the first design point misses -8 dBm.
      - high
@@ -51,7 +51,7 @@ The architecture was reviewed against the specification by hand calculation befo
      - S21 falls with temperature and the capacitor corner.
      - medium
      - Rload is rsil. Lowest S21 is 11.28 dB at ss_cold.
-     - sp bench at every corner; the crossing of wcs capacitors with bcs resistors when hot is not run yet and is listed.
+     - sp bench at every corner; the crossings in ``runs/crossings.csv``.
    * - R9
      - mu fails at 0.1 GHz through the output DC block.
      - medium
@@ -92,3 +92,68 @@ The architecture was reviewed against the specification by hand calculation befo
      - medium
      - A 2 kohm rppd shunt at rf_in, which costs 0.1 dB of NF.
      - stability bench.
+   * - V1
+     - At ss, 1.62 V and -40 C with bcs resistors and capacitors against wcs transistors, S21 was 9.75 dB and the transient gain 9.68 dB, because the gain follows Rload's sheet resistance at a fixed bias current.
+     - high
+     - Rload lengthened from 42 to 58.8 um of rsil, and L1 moved from 0.545 to 0.58 nH to re-centre the match. The crossing is kept as the corner ss_bcs_cold.
+     - ``runs/crossings_before_mend.csv`` and ``runs/crossings.csv`` (``make crossings``); the corner ss_bcs_cold in ``signoff/ennead_front.toml``.
+   * - V2
+     - mu from an AC analysis cannot show the TFD loop oscillating.
+     - high
+     - The locked row loop, by double injection at fb.
+     - loop bench at every corner; ``tests/test_loop_gain.py`` checks the method against T = 2 Zl/(Zl + 100) within 0.1 dB and reads the reversed loop far below it.
+   * - V3
+     - With S12 = 0 Rollett's K is infinite, and the finiteness check rejected mu as well.
+     - medium
+     - mu and mu' are reported for a unilateral two-port, and K only where it is finite.
+     - ``tests/test_stability.py``, unilateral cases with known mu and mu'.
+   * - V4
+     - A hand-written Touchstone reader repeated what scikit-rf reads.
+     - low
+     - scikit-rf reads the file, behind the project's row checks and error messages.
+     - ``tests/test_stability.py``, the reader cases.
+   * - V5
+     - The search that set L1 and n was not kept.
+     - medium
+     - The recorded k sweep starts each design from the calculator and settles on the schematic's S11 at tt.
+     - ``runs/k_sweep.csv`` (``make k-sweep``).
+   * - V6
+     - Extraction takes margin from S21 and S11.
+     - medium
+     - About 1.5 dB of S21 and 1.4 dB of S11 kept on the schematic at every corner and crossing before drawing.
+     - the sp bench on the extracted core at every corner.
+   * - V7
+     - The wire loads sat inside the cell that LVS compares.
+     - high
+     - lna_core holds only the body, whose wire-loaded nets are ports. The schematic-only wrapper lna_core_wired adds the loads for the compression sweep, a command bench that includes the corner's header and the wrapper itself.
+     - LVS of lna_core in ``signoff/lna_core.toml``; the compression bench.
+   * - V8
+     - The model's gain comes from the schematic with estimated loads and is compared with the extracted S21.
+     - high
+     - ``make wire-loads`` regenerates the loads from the extracted core's capacitance on each net and records the gap that remains.
+     - ``runs/wire_load_gap.txt``. The model row itself is built in the next part.
+   * - V9
+     - The compression fit was not run at the crossings, where a gain mend spends IIP3.
+     - medium
+     - The compression bench runs at every crossing.
+     - ``runs/crossings.csv``, compression rows.
+   * - V10
+     - The planted cascode fault of the plan cuts Q2 off, and the model fit then crashes.
+     - high
+     - The next part plants a slip that keeps the chain biased and moves IIP3.
+     - Not built yet; listed in ``signoff/pending``.
+   * - V11
+     - The beta-helper loop can't be broken once the core is extracted.
+     - medium
+     - A 5% step of iref, with the overshoot of the supply current's change as an own row of at most 20%.
+     - mirror_step bench at every corner (row mirror_overshoot); ``tests/test_mirror_step.py``.
+   * - V12
+     - k^2/n stays far below 1, so it can't show a loop near its limit.
+     - low
+     - The k sweep also records the loop's margin for each design.
+     - ``runs/k_sweep.csv``.
+   * - V13
+     - The model testbench judges IIP3 from magnitudes only, so a3 of the wrong sign passes.
+     - low
+     - The next part's testbench checks that the gain compresses at a large tone.
+     - Not built yet; listed in ``signoff/pending``.

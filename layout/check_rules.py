@@ -3,15 +3,19 @@ import math
 import os
 import re
 import sys
+from collections import Counter
 
 import klayout.db as db
 
-# layer numbers, from rule_decks/layers_def.drc of the kit's KLayout DRC deck
+# layer numbers, from the layer definitions of the kit's KLayout DRC deck
 ACTIV = (1, 0)
+CONT = (6, 0)
 NSD_BLOCK = (7, 21)
 PSD = (14, 0)
+TRANS = (26, 0)
 IND = (27, 0)
 NWELL = (31, 0)
+EMWIND = (33, 0)
 PWELL_BLOCK = (46, 21)
 DIGISUB = (60, 0)
 METALS = {
@@ -23,7 +27,7 @@ METALS = {
     "TopMetal2": (134, 0),
 }
 
-# rule values, from rule_decks/sg13g2_tech_default.json (LU_b, M1_e, M1_f, Mn_e, Mn_f, TM2_bR)
+# rule values, from the kit's default rule table (LU_b, M1_e, M1_f, Mn_e, Mn_f, TM2_bR)
 TIE_DISTANCE_UM = 20.0
 SPACING_RULES = [
     # rule, layer, space, width above, parallel run above (um)
@@ -96,13 +100,19 @@ def substrate_areas(layout, cell):
     psd = shapes(layout, cell, PSD)
     nsd_block = shapes(layout, cell, NSD_BLOCK)
 
-    # pwell, nactiv, pactiv, ptap and nact_fet as the kit's deck derives them
-    # (ihp-sg13g2.drc, common derivations); its chip extent is the cell's box
+    # pwell, nactiv, pactiv, ptap and nact_fet as the IHP-SG13G2 DRC rule deck
+    # derives them (common derivations), with the cell's box as its chip extent
     digisub = shapes(layout, cell, DIGISUB)
     digisub_rim = digisub - digisub.sized(-max(1, to_dbu(layout, 0.001)))
     pwell = db.Region(cell.bbox()) - shapes(layout, cell, PWELL_BLOCK) - shapes(layout, cell, NWELL) - digisub_rim
     nplus = (activ - (psd + nsd_block)) & pwell
-    tie = (activ & psd) & pwell
+    ptap = ((activ & psd) & pwell).merged()
+
+    # The deck's LU.b (7.2 Latch-up) takes every ptap as a tie, which admits the
+    # uncontacted P+ ring of an npn13G2. A tie here must also cover a Cont under
+    # Metal1, like the contacted ntap that the deck's maximal rule set derives.
+    landed = shapes(layout, cell, CONT) & shapes(layout, cell, METALS["Metal1"])
+    tie = ptap.covering(landed & ptap)
     return nplus.merged(), tie.merged()
 
 
@@ -127,7 +137,7 @@ def tie_distance(layout, cell, path):
     if nplus.is_empty():
         raise RuleError(f"{path}: no N+ area outside NWell in {cell.name} (wrong layer map or wrong file)")
     if tie.is_empty():
-        raise RuleError(f"{path}: N+ area but no substrate tie in {cell.name}")
+        raise RuleError(f"{path}: N+ area but no contacted substrate tie in {cell.name}")
 
     # bisect on the radius, in database units, for the smallest disk around
     # the ties that covers every N+ area
@@ -189,6 +199,42 @@ def spacing_violations(layout, cell):
     return count, violations
 
 
+# emitter windows of the npn13G2 devices
+
+def window_size(layout, polygon):
+    box = polygon.bbox()
+    return tuple(sorted((round(box.width() * layout.dbu, 3), round(box.height() * layout.dbu, 3))))
+
+
+def emitter_mismatches(layout, cell, path):
+    windows = shapes(layout, cell, EMWIND)
+    if windows.is_empty():
+        raise RuleError(f"{path}: no emitter window (EmWind) in {cell.name}, so no npn13G2 to compare")
+    devices = shapes(layout, cell, TRANS)
+    stray = windows.not_inside(devices)
+    if not stray.is_empty():
+        raise RuleError(f"{path}: emitter window outside TRANS at {place(layout, stray.bbox())}")
+
+    # one entry per device, the set of its window sizes
+    found = []
+    for device in devices.each():
+        inside = windows.inside(db.Region(device))
+        sizes = tuple(sorted({window_size(layout, window) for window in inside.each()}))
+        if sizes:
+            found.append((device.bbox(), sizes))
+
+    # The matched row holds most of the core's devices, so the size that most
+    # devices share stands for the row's.
+    common = Counter(sizes for _, sizes in found).most_common(1)[0][0]
+    violations = [
+        f"npn13G2 at {place(layout, box)}: emitter window "
+        f"{', '.join(f'{short:.3f} x {long:.3f}' for short, long in sizes)} um, "
+        f"where the others have {', '.join(f'{short:.3f} x {long:.3f}' for short, long in common)} um"
+        for box, sizes in found if sizes != common
+    ]
+    return len(violations), violations
+
+
 def check_netlist(path, cell_name):
     try:
         with open(path, encoding="latin-1") as handle:
@@ -206,13 +252,16 @@ def check(path, cell_name=None, netlist=None):
         check_netlist(netlist, cell.name)
     distance, tie_violations = tie_distance(layout, cell, path)
     count, space_violations = spacing_violations(layout, cell)
-    figures = {"tie_distance_max_um": distance, "wide_spacing_violations": count}
-    return figures, tie_violations + space_violations
+    mismatches, emitter_violations = emitter_mismatches(layout, cell, path)
+    figures = {"tie_distance_max_um": distance, "wide_spacing_violations": count,
+               "emitter_mismatch_count": mismatches}
+    return figures, tie_violations + space_violations + emitter_violations
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="Substrate tie distance (LU.b) and wide-metal spacing of a GDS, measured with KLayout.")
+        description="Substrate tie distance (LU.b), wide-metal spacing and npn13G2 emitter sizes of a GDS, "
+                    "measured with KLayout.")
     parser.add_argument("gds", help="layout file")
     parser.add_argument("--cell", help="cell to check (default: the only top cell)")
     parser.add_argument("--netlist", help="SPICE netlist that must define the checked cell ($SIGNOFF_NETLIST)")
@@ -226,6 +275,7 @@ def main(argv=None):
 
     print(f"tie_distance_max_um = {figures['tie_distance_max_um']:.6g}")
     print(f"wide_spacing_violations = {figures['wide_spacing_violations']}")
+    print(f"emitter_mismatch_count = {figures['emitter_mismatch_count']}")
     for line in violations:
         print(line)
     return 0

@@ -34,7 +34,7 @@ CORNERS = {corner["name"]: corner for corner in LOCKED + CROSSINGS}
 # run of the blocks it exercises
 BENCHES = {
     "sp": ("benches/sp.spice", None),
-    "noise": ("benches/noise.spice", "python3 -m measure.noise_figure"),
+    "noise": ("benches/noise_shares.spice", "python3 -m measure.noise_figure"),
     "stability": ("benches/stability.spice", "python3 -m measure.stability"),
     "loop": ("benches/loop.spice", "python3 -m measure.loop_gain"),
     "mirror_step": ("benches/mirror_step.spice", "python3 -m measure.mirror_step"),

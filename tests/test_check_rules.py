@@ -16,9 +16,12 @@ from layout import check_rules  # noqa: E402
 import script_run  # noqa: E402
 
 ACTIV = (1, 0)
+CONT = (6, 0)
 PSD = (14, 0)
+TRANS = (26, 0)
 IND = (27, 0)
 NWELL = (31, 0)
+EMWIND = (33, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
 METAL3 = (30, 0)
@@ -30,8 +33,30 @@ def nplus(x1, y1, x2, y2):
     return [(ACTIV, (x1, y1, x2, y2))]
 
 
-def tie(x1, y1, x2, y2):
+def p_plus(x1, y1, x2, y2):
     return [(ACTIV, (x1, y1, x2, y2)), (PSD, (x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2))]
+
+
+def tie(x1, y1, x2, y2):
+    x, y = (x1 + x2) / 2, (y1 + y2) / 2
+    return p_plus(x1, y1, x2, y2) + [(CONT, (x - 0.08, y - 0.08, x + 0.08, y + 0.08)), (METAL1, (x1, y1, x2, y2))]
+
+
+def ring(x1, y1, x2, y2, width=0.5):
+    # uncontacted P+ frame, as the npn13G2 draws around itself
+    return (p_plus(x1, y1, x2, y1 + width) + p_plus(x1, y2 - width, x2, y2)
+            + p_plus(x1, y1, x1 + width, y2) + p_plus(x2 - width, y1, x2, y2))
+
+
+def npn(x, y, length=0.9, fingers=3, turned=False):
+    # TRANS with a row of emitter windows 0.07 um wide
+    shapes = [(TRANS, (x - 1, y - 1, x + fingers * 1.85 + 1, y + length + 1))]
+    for finger in range(fingers):
+        left = x + finger * 1.85
+        shapes.append((EMWIND, (left, y, left + 0.07, y + length)))
+    if turned:
+        shapes = [(layer, (y1, x1, y2, x2)) for layer, (x1, y1, x2, y2) in shapes]
+    return shapes
 
 
 def lines(layer, width, space, run, x=0, y=20):
@@ -42,12 +67,15 @@ def lines(layer, width, space, run, x=0, y=20):
 # a small N+ area 2 um from its tie, for the metal cases
 SUBSTRATE = nplus(0, 0, 1, 1) + tie(2, 0, 3, 1)
 
+# a device away from the other cases, which need an emitter to pass
+DEVICE = npn(-60, -60)
 
-def write_gds(path, shapes, cell="lna_core"):
+
+def write_gds(path, shapes, cell="lna_core", device=True):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(cell)
-    for layer, box in shapes:
+    for layer, box in shapes + (DEVICE if device else []):
         top.shapes(layout.layer(*layer)).insert(db.DBox(*box))
     layout.write(str(path))
     return path
@@ -67,12 +95,12 @@ def read_result(result):
             figures[match.group(1)] = float(match.group(2))
         else:
             violations.append(line)
-    assert list(figures) == ["tie_distance_max_um", "wide_spacing_violations"]
+    assert list(figures) == ["tie_distance_max_um", "wide_spacing_violations", "emitter_mismatch_count"]
     return figures, violations
 
 
-def check_case(tmp_path, shapes):
-    return read_result(run_check(write_gds(tmp_path / "case.gds", shapes)))
+def check_case(tmp_path, shapes, device=True):
+    return read_result(run_check(write_gds(tmp_path / "case.gds", shapes, device=device)))
 
 
 # substrate tie distance
@@ -120,6 +148,27 @@ def test_p_plus_in_nwell_is_no_tie(tmp_path):
     assert figures["tie_distance_max_um"] == pytest.approx(25.0, abs=0.01)
 
 
+def test_uncontacted_ring_is_no_tie(tmp_path):
+    # the ring lies 1 um from the N+ area, the only contacted tie 25 um away
+    shapes = nplus(0, 0, 1, 1) + ring(-1.5, -1.5, 2.5, 2.5) + tie(25, 0, 26, 1)
+    figures, violations = check_case(tmp_path, shapes)
+    assert figures["tie_distance_max_um"] == pytest.approx(25.0, abs=0.01)
+    assert len(violations) == 1 and violations[0].startswith("LU.b Activ")
+
+
+def test_contact_without_metal1_is_no_tie(tmp_path):
+    shapes = (nplus(0, 0, 1, 1) + p_plus(3, 0, 4, 1) + [(CONT, (3.42, 0.42, 3.58, 0.58))]
+              + tie(12, 0, 13, 1))
+    figures, _ = check_case(tmp_path, shapes)
+    assert figures["tie_distance_max_um"] == pytest.approx(12.0, abs=0.01)
+
+
+def test_contacted_ring_is_a_tie(tmp_path):
+    shapes = nplus(0, 0, 1, 1) + ring(-1.5, -1.5, 2.5, 2.5) + tie(-1.5, -1.5, -1.0, -1.0) + tie(25, 0, 26, 1)
+    figures, _ = check_case(tmp_path, shapes)
+    assert figures["tie_distance_max_um"] == pytest.approx(1.5, abs=0.01)
+
+
 def test_n_plus_in_nwell_is_left_out(tmp_path):
     shapes = nplus(0, 0, 1, 1) + tie(3, 0, 4, 1) + nplus(50, 0, 51, 1) + [(NWELL, (49, -1, 52, 2))]
     figures, _ = check_case(tmp_path, shapes)
@@ -134,7 +183,7 @@ def test_subcells_are_flattened(tmp_path):
     child.shapes(layout.layer(*ACTIV)).insert(db.DBox(0, 0, 1, 1))
     for x in (0, 40):
         top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(x, 0))))
-    for layer, box in tie(10, 0, 11, 1):
+    for layer, box in tie(10, 0, 11, 1) + DEVICE:
         top.shapes(layout.layer(*layer)).insert(db.DBox(*box))
     layout.write(str(tmp_path / "case.gds"))
 
@@ -204,6 +253,50 @@ def test_topmetal2(tmp_path):
     assert inductor["wide_spacing_violations"] == 0
 
 
+# emitter windows
+
+def test_equal_emitters(tmp_path):
+    shapes = SUBSTRATE + npn(0, 40) + npn(10, 40) + npn(20, 40)
+    figures, violations = check_case(tmp_path, shapes, device=False)
+    assert figures["emitter_mismatch_count"] == 0
+    assert violations == []
+
+
+def test_turned_device_is_equal(tmp_path):
+    shapes = SUBSTRATE + npn(0, 40) + npn(10, 40) + npn(40, 20, turned=True)
+    figures, _ = check_case(tmp_path, shapes, device=False)
+    assert figures["emitter_mismatch_count"] == 0
+
+
+@pytest.mark.parametrize("odd", [0, 1, 2])
+def test_longer_emitter(tmp_path, odd):
+    shapes = SUBSTRATE
+    for index in range(3):
+        shapes = shapes + npn(10 * index, 40, length=1.2 if index == odd else 0.9)
+    figures, violations = check_case(tmp_path, shapes, device=False)
+    assert figures["emitter_mismatch_count"] == 1
+    assert violations == [f"npn13G2 at ({10 * odd - 1:.3f}, 39.000) to ({10 * odd + 6.55:.3f}, 42.200) um: "
+                          "emitter window 0.070 x 1.200 um, where the others have 0.070 x 0.900 um"]
+
+
+@pytest.mark.parametrize("odd", [0, 1])
+def test_longer_emitter_of_two(tmp_path, odd):
+    shapes = SUBSTRATE + npn(0, 40, length=1.2 if odd == 0 else 0.9) + npn(10, 40, length=1.2 if odd == 1 else 0.9)
+    figures, _ = check_case(tmp_path, shapes, device=False)
+    assert figures["emitter_mismatch_count"] == 1
+
+
+def test_no_emitter(tmp_path):
+    path = write_gds(tmp_path / "case.gds", SUBSTRATE, device=False)
+    assert_fails(run_check(path), "no emitter window")
+
+
+def test_emitter_outside_trans(tmp_path):
+    shapes = SUBSTRATE + npn(0, 40) + [(EMWIND, (30, 40, 30.07, 40.9))]
+    path = write_gds(tmp_path / "case.gds", shapes, device=False)
+    assert_fails(run_check(path), "emitter window outside TRANS")
+
+
 # cell choice
 
 def test_named_cell(tmp_path):
@@ -211,7 +304,7 @@ def test_named_cell(tmp_path):
     layout.dbu = 0.001
     for name, far in (("lna_core", 12), ("other", 30)):
         cell = layout.create_cell(name)
-        for layer, box in nplus(0, 0, 1, 1) + tie(far, 0, far + 1, 1):
+        for layer, box in nplus(0, 0, 1, 1) + tie(far, 0, far + 1, 1) + DEVICE:
             cell.shapes(layout.layer(*layer)).insert(db.DBox(*box))
     layout.write(str(tmp_path / "two.gds"))
 
@@ -267,7 +360,7 @@ def test_n_plus_only_in_nwell(tmp_path):
 
 def test_no_tie(tmp_path):
     path = write_gds(tmp_path / "case.gds", nplus(0, 0, 1, 1) + lines(METAL2, 12, 0.3, 15))
-    assert_fails(run_check(path), "no substrate tie")
+    assert_fails(run_check(path), "no contacted substrate tie")
 
 
 # the kit's layer numbers and rule values
@@ -283,6 +376,9 @@ def test_layers_match_kit():
     kit = {name: (int(layer), int(datatype))
            for name, layer, datatype in re.findall(r"^(\w+) = get_polygons\((\d+), (\d+)\)", text, re.MULTILINE)}
     assert kit["activ_drw"] == check_rules.ACTIV
+    assert kit["cont_drw"] == check_rules.CONT
+    assert kit["trans_drw"] == check_rules.TRANS
+    assert kit["emwind_drw"] == check_rules.EMWIND
     assert kit["nsd_block"] == check_rules.NSD_BLOCK
     assert kit["psd_drw"] == check_rules.PSD
     assert kit["ind_drw"] == check_rules.IND

@@ -1,0 +1,850 @@
+import os
+import re
+import sys
+
+import pya
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUTPUT = os.path.join(ROOT, "build/gds/lna_core.gds")
+
+
+# sizes read from the schematic
+
+def spice_sizes(name):
+    sizes = {}
+    with open(os.path.join(ROOT, "cells", name)) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields or not fields[0].lower().startswith("x"):
+                continue
+            params = dict(re.findall(r"(\w+)=(\S+)", line))
+            sizes[fields[0].lower()] = params
+    return sizes
+
+
+def resistor(cell, device):
+    params = spice_sizes(cell)[device]
+    return {"w": params["w"], "l": params["l"], "b": "0"}
+
+
+# emitter length of the mirror row, reference included
+EMITTER_LENGTH = "0.9u"
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0),
+    "TopMetal2": (134, 0), "ThickGateOx": (44, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21,
+         "TopMetal1": 1.64, "TopMetal2": 2.0, "GatPoly": 0.18}
+
+# cut below each metal: name, size, pitch, enclosure by the lower and the upper metal
+CUTS = {
+    "Metal2": ("Via1", 0.19, 0.48, 0.06, 0.06),
+    "Metal3": ("Via2", 0.19, 0.48, 0.06, 0.06),
+    "Metal4": ("Via3", 0.19, 0.48, 0.06, 0.06),
+    "Metal5": ("Via4", 0.19, 0.48, 0.06, 0.06),
+    "TopMetal1": ("TopVia1", 0.42, 0.84, 0.1, 0.42),
+    "TopMetal2": ("TopVia2", 0.9, 1.96, 0.5, 0.5),
+}
+LEAST = {"TopMetal1": 2.0, "TopMetal2": 2.0}
+
+
+def snap(value):
+    return round(value * 200) / 200
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+class Box:
+    def __init__(self, x1, y1, x2, y2):
+        self.x1, self.y1 = snap(min(x1, x2)), snap(min(y1, y2))
+        self.x2, self.y2 = snap(max(x1, x2)), snap(max(y1, y2))
+
+    @property
+    def cx(self):
+        return (self.x1 + self.x2) / 2
+
+    @property
+    def cy(self):
+        return (self.y1 + self.y2) / 2
+
+    @property
+    def width(self):
+        return self.x2 - self.x1
+
+    @property
+    def height(self):
+        return self.y2 - self.y1
+
+    def grown(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Box(self.x1 - dx, self.y1 - dy, self.x2 + dx, self.y2 + dy)
+
+    def least(self, size):
+        dx = max(0.0, (size - self.width) / 2)
+        dy = max(0.0, (size - self.height) / 2)
+        return self.grown(dx, dy)
+
+    def overlap(self, other):
+        return Box(max(self.x1, other.x1), max(self.y1, other.y1),
+                   min(self.x2, other.x2), min(self.y2, other.y2))
+
+    def __repr__(self):
+        return f"Box({self.x1:.3f}, {self.y1:.3f}, {self.x2:.3f}, {self.y2:.3f})"
+
+
+class Canvas:
+    def __init__(self):
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell("lna_core")
+        self.cells = {}
+        self.nets = {}
+
+    def layer(self, name, purpose=None):
+        number, datatype = LAYERS[name]
+        return self.layout.layer(number, datatype if purpose is None else purpose)
+
+    def rect(self, layer, x1, y1, x2, y2, net=None):
+        box = Box(x1, y1, x2, y2)
+        shape = pya.Box(um(box.x1), um(box.y1), um(box.x2), um(box.y2))
+        self.top.shapes(self.layer(layer)).insert(shape)
+        if net is not None:
+            self.nets.setdefault((layer, net), pya.Region()).insert(shape)
+        return box
+
+    def box(self, layer, box, net=None):
+        return self.rect(layer, box.x1, box.y1, box.x2, box.y2, net)
+
+    def pcell(self, name, params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cells:
+            cell = self.layout.create_cell(name, "SG13_dev", params)
+            if cell is None:
+                raise RuntimeError(f"SG13_dev has no PCell {name}")
+            self.cells[key] = cell
+        return self.cells[key]
+
+    def place(self, name, params, x, y, rotation=0, mirror=False):
+        cell = self.pcell(name, params)
+        trans = pya.DCplxTrans(1.0, rotation, mirror, x, y)
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+        return Device(self, cell, trans)
+
+    def cuts(self, level, region):
+        name, size, pitch, _, _ = CUTS[level]
+        columns = int((region.width - size) / pitch + 1e-6) + 1
+        rows = int((region.height - size) / pitch + 1e-6) + 1
+        if region.width < size - 1e-6 or region.height < size - 1e-6:
+            raise RuntimeError(f"no room for {name} in {region}")
+        x0 = snap(region.cx - ((columns - 1) * pitch + size) / 2)
+        y0 = snap(region.cy - ((rows - 1) * pitch + size) / 2)
+        for column in range(columns):
+            for row in range(rows):
+                x = x0 + column * pitch
+                y = y0 + row * pitch
+                self.rect(name, x, y, x + size, y + size)
+
+    def stack(self, net, box, bottom, top, upper=None):
+        # metal on every level from bottom to top, with the cuts between; the
+        # thick levels take upper (or box) grown to their least width
+        low, high = METALS.index(bottom), METALS.index(top)
+        previous = None
+        for level in METALS[low:high + 1]:
+            area = box
+            if upper is not None and level in ("Metal5", "TopMetal1", "TopMetal2"):
+                area = upper
+            area = area.least(LEAST.get(level, 0.0))
+            self.box(level, area, net)
+            if previous is not None:
+                _, _, _, below, above = CUTS[level]
+                region = Box(max(previous.x1 + below, area.x1 + above),
+                             max(previous.y1 + below, area.y1 + above),
+                             min(previous.x2 - below, area.x2 - above),
+                             min(previous.y2 - below, area.y2 - above))
+                self.cuts(level, region)
+            previous = area
+        return box
+
+    def via(self, net, box, bottom, top):
+        # cuts only, into metal drawn elsewhere
+        low, high = METALS.index(bottom), METALS.index(top)
+        for level in METALS[low + 1:high + 1]:
+            _, _, _, below, above = CUTS[level]
+            self.cuts(level, box.grown(-max(below, above)))
+
+    def label(self, layer, box, text):
+        number, _ = LAYERS[layer]
+        self.top.shapes(self.layout.layer(number, 25)).insert(
+            pya.Text(text, pya.Trans(um(box.cx), um(box.cy))))
+        self.top.shapes(self.layout.layer(number, 2)).insert(
+            pya.Box(um(box.x1), um(box.y1), um(box.x2), um(box.y2)))
+
+    def shorts(self):
+        # drawn wires of different nets closer than the layer's spacing
+        found = []
+        names = sorted({net for _, net in self.nets})
+        for layer in METALS:
+            regions = {net: self.nets[(layer, net)].merged() for net in names if (layer, net) in self.nets}
+            items = list(regions.items())
+            for index, (net, region) in enumerate(items):
+                for other, other_region in items[index + 1:]:
+                    near = region.sized(um(SPACE[layer] / 2 - 0.001)) & other_region.sized(um(SPACE[layer] / 2 - 0.001))
+                    for piece in near.each():
+                        box = piece.bbox()
+                        found.append(f"{layer}: {net} and {other} near ({box.left / 1000:.2f}, {box.bottom / 1000:.2f})")
+        return found
+
+
+class Device:
+    def __init__(self, canvas, cell, trans):
+        self.canvas, self.cell, self.trans = canvas, cell, trans
+
+    def boxes(self, layer, purpose=None):
+        number, datatype = LAYERS[layer]
+        index = self.canvas.layout.find_layer(number, datatype if purpose is None else purpose)
+        if index is None:
+            return []
+        found = []
+        for shape in self.cell.shapes(index).each():
+            if shape.is_box() or shape.is_polygon():
+                dbox = shape.dbbox().transformed(self.trans)
+                found.append(Box(dbox.left, dbox.bottom, dbox.right, dbox.top))
+        return found
+
+    def local(self, box):
+        point = self.trans.inverted() * pya.DPoint(box.cx, box.cy)
+        return point.x, point.y
+
+    def bbox(self):
+        dbox = self.cell.dbbox().transformed(self.trans)
+        return Box(dbox.left, dbox.bottom, dbox.right, dbox.top)
+
+    def pins(self):
+        return self.boxes("Metal1", 2)
+
+
+def resistor_pins(device):
+    # first the pin at the body's start, then the one at its end
+    pins = sorted(device.pins(), key=lambda box: device.local(box)[1])
+    if len(pins) != 2:
+        raise RuntimeError("resistor without two pins")
+    return pins
+
+
+def npn_terminals(device):
+    # collector strip above the base strip in the cell's own frame; emitters join on Metal2
+    collector, base = sorted(device.pins(), key=lambda box: -device.local(box)[1])
+    emitter = device.boxes("Metal2")[0]
+    return collector, base, emitter
+
+
+def mos_strips(device):
+    strips = [box for box in device.boxes("Metal1") if box.height > 0.5 or box.width > 0.5]
+    return sorted(strips, key=lambda box: device.local(box)[0])
+
+
+def cap_plates(device):
+    # plus is the top plate on TopMetal1, minus the bottom plate on Metal5
+    return device.boxes("TopMetal1")[0], device.boxes("Metal5")[0]
+
+
+# Q1 row, reference at the centre, a dummy at each end
+
+ROW_X = 100.0
+ROW_Y = 120.0
+ROW_PITCH = 7.5
+ROW_COUNT = 27
+REFERENCE = 13
+ROW_TIE_Y = 114.3
+ROW_TIE_CLEARANCE = 1.5
+
+
+def q1_row(canvas):
+    npn = {"Nx": 10, "le": EMITTER_LENGTH}
+    reference_npn = {"Nx": 10, "le": EMITTER_LENGTH}
+    terminals = []
+    for index in range(ROW_COUNT):
+        x = ROW_X + index * ROW_PITCH
+        params = reference_npn if index == REFERENCE else npn
+        terminals.append(npn_terminals(canvas.place("npn13G2", params, x, ROW_Y, rotation=90)))
+    first, last = 1, ROW_COUNT - 2
+
+    # collector bus (sense) above, base bus below, emitter bus over the devices
+    sense = canvas.rect("Metal2", terminals[first][0].x1 - 1.0, 143.0, terminals[last][2].x2 + 1.0, 149.0, "sense")
+    base = canvas.rect("Metal2", terminals[first][0].x1 - 1.0, 107.0, terminals[last][1].x2 + 1.0, 111.5, "base")
+    split = ROW_X + REFERENCE * ROW_PITCH
+    emit_left = canvas.rect("Metal3", sense.x1, 119.4, split - 3.8, 137.2, "emit")
+    emit_right = canvas.rect("Metal3", split + 3.8, 119.4, sense.x2, 137.2, "emit")
+    bridge = canvas.rect("Metal4", split - 13.0, 119.4, split + 13.0, 137.2, "emit")
+    canvas.via("emit", Box(bridge.x1, 119.4, emit_left.x2, 137.2), "Metal3", "Metal4")
+    canvas.via("emit", Box(emit_right.x1, 119.4, bridge.x2, 137.2), "Metal3", "Metal4")
+
+    for index in range(first, last + 1):
+        collector, base_strip, emitter = terminals[index]
+        if index == REFERENCE:
+            continue
+        up = canvas.rect("Metal1", collector.x1, collector.y2 - 1.0, collector.x2, sense.y2 - 0.2, "sense")
+        canvas.via("sense", Box(up.x1, sense.y1, up.x2, up.y2), "Metal1", "Metal2")
+        down = canvas.rect("Metal1", base_strip.x1, base.y1 + 0.1, base_strip.x2, base_strip.y1 + 1.0, "base")
+        canvas.via("base", Box(down.x1 - 0.035, base.y1 + 0.1, down.x2 + 0.035, base.y2), "Metal1", "Metal2")
+        canvas.via("emit", Box(emitter.x1, 119.4, emitter.x2, 137.2), "Metal2", "Metal3")
+
+    # the reference leaves downwards: collector and base on Metal1, emitter on Metal3
+    collector, base_strip, emitter = terminals[REFERENCE]
+    canvas.rect("Metal1", collector.x1, 93.8, collector.x2, collector.y1 + 1.0, "cref")
+    canvas.rect("Metal1", base_strip.x1, 95.0, base_strip.x2, base_strip.y1 + 1.0, "bref")
+    pad = canvas.rect("Metal3", emitter.x1, 119.4, emitter.x2, 137.2, "eref")
+    canvas.via("eref", Box(emitter.x1, 119.4, emitter.x2, 137.2), "Metal2", "Metal3")
+    canvas.rect("Metal3", pad.x1, 86.0, pad.x2, pad.y1, "eref")
+
+    # substrate ties on both sides, broken under the reference's leads
+    canvas.place("ptap1", {"w": "97u", "l": "2u"}, 96.0, 101.0)
+    canvas.place("ptap1", {"w": "97u", "l": "2u"}, 202.0, 101.0)
+    canvas.place("ptap1", {"w": "203u", "l": "2u"}, 96.0, 151.5)
+    canvas.rect("Metal1", 96.0, 101.0, 193.0, 103.0, "gnd")
+    canvas.rect("Metal1", 202.0, 101.0, 299.0, 103.0, "gnd")
+    canvas.rect("Metal1", 96.0, 151.5, 299.0, 153.5, "gnd")
+
+    # ties under the row, cut around the strips that come down, joined on a Metal2 rail;
+    # the wide clearance and the narrow rail keep the base strips' added capacitance small
+    strips = [terminals[index][1] for index in range(first, last + 1)] + [terminals[REFERENCE][0]]
+    edges = sorted((strip.x1 - ROW_TIE_CLEARANCE, strip.x2 + ROW_TIE_CLEARANCE) for strip in strips)
+    rail = canvas.rect("Metal2", terminals[0][0].x1 - 2.0, ROW_TIE_Y + 0.75, 299.0, ROW_TIE_Y + 1.25, "gnd")
+    left = rail.x1
+    for low, high in edges + [(terminals[-1][1].x2 + 1.0, None)]:
+        tie = Box(left, ROW_TIE_Y, low, ROW_TIE_Y + 2.0)
+        canvas.place("ptap1", {"w": f"{tie.width:g}u", "l": "2u"}, tie.x1, tie.y1)
+        canvas.box("Metal1", tie, "gnd")
+        canvas.via("gnd", Box(tie.x1, rail.y1, tie.x2, rail.y2), "Metal1", "Metal2")
+        left = high
+
+    # dummies: every terminal on the tie below
+    for index in (0, ROW_COUNT - 1):
+        collector, base_strip, emitter = terminals[index]
+        canvas.rect("Metal1", collector.x1, 101.0, collector.x2, collector.y1 + 1.0, "gnd")
+        canvas.rect("Metal1", base_strip.x1, 101.0, base_strip.x2, base_strip.y1 + 1.0, "gnd")
+        drop = canvas.rect("Metal2", emitter.x1, 101.6, emitter.x2, emitter.y1 + 1.0, "gnd")
+        canvas.via("gnd", Box(drop.x1, 101.6, drop.x2, 102.9), "Metal1", "Metal2")
+    return terminals, sense, base
+
+
+# Rsense above the row, Q2 above it
+
+def cascode(canvas, sense):
+    rsense = canvas.place("rsil", resistor("input_stage.spice", "xrsense"), 192.5, 157.0)
+    low, high = resistor_pins(rsense)
+    pad = canvas.rect("Metal1", low.x1, low.y2 - 1.6, low.x2, low.y2, "sense")
+    canvas.rect("Metal2", low.x1, sense.y1, low.x2, low.y2, "sense")
+    canvas.via("sense", pad, "Metal1", "Metal2")
+    top = canvas.rect("Metal1", high.x1, high.y1, high.x2, high.y1 + 1.6, "e2")
+
+    q2 = [canvas.place("npn13G2", {"Nx": 10}, x, 182.0) for x in (175.0, 200.0)]
+    terminals = [npn_terminals(device) for device in q2]
+    e2 = canvas.rect("Metal2", 185.0, top.y1, 210.0, 182.3, "e2")
+    canvas.via("e2", top, "Metal1", "Metal2")
+
+    # bases joined on Metal1 and taken left to vcas
+    left_base, right_base = terminals[0][1], terminals[1][1]
+    canvas.rect("Metal1", left_base.x2 - 0.5, left_base.y1, right_base.x1 + 0.5, left_base.y2, "vcas")
+    canvas.rect("Metal1", 166.0, left_base.y1, left_base.x1 + 0.5, left_base.y2, "vcas")
+    vcas = canvas.stack("vcas", Box(163.5, left_base.cy - 1.25, 166.0, left_base.cy + 1.25), "Metal1", "Metal3")
+
+    # collectors on Metal2, then the tank run on Metal3 to the right
+    collector = canvas.rect("Metal2", terminals[0][0].x1, 183.02, terminals[1][0].x2, 188.5, "tank")
+    for strip, _, _ in terminals:
+        canvas.via("tank", Box(strip.x1, 183.02, strip.x2, strip.y2 + 0.06), "Metal1", "Metal2")
+    tank = canvas.rect("Metal3", collector.x1, 183.2, 345.0, 189.2, "tank")
+    canvas.via("tank", Box(collector.x1, 183.2, collector.x2, 188.5), "Metal2", "Metal3")
+
+    # tie above Q2, clear of the tank run, joined to the follower's tie
+    canvas.place("ptap1", {"w": "69u", "l": "2u"}, 151.0, 190.8)
+    canvas.rect("Metal1", 149.5, 189.5, 152.0, 191.5, "gnd")
+    return vcas, tank
+
+
+# pMOS header along the vcc edge, ten cells in two rows
+
+HEADER_X = 100.0
+HEADER_ROWS = (285.0, 303.0)
+HEADER_PITCH = 49.0
+ENB_SPINE = (93.0, 94.5)
+
+
+def header(canvas):
+    params = {"w": "600u", "l": "0.4u", "ng": "60"}
+    for y in HEADER_ROWS:
+        for index in range(5):
+            x = HEADER_X + index * HEADER_PITCH
+            device = canvas.place("pmosHV", params, x, y)
+            for number, strip in enumerate(mos_strips(device)):
+                net, low, high = ("vcc", 6.1, 9.7) if number % 2 == 0 else ("vsw", 0.3, 3.9)
+                pad = canvas.rect("Metal1", strip.cx - 0.155, y + low, strip.cx + 0.155, y + high, net)
+                canvas.via(net, pad, "Metal1", "Metal2")
+            canvas.rect("Metal2", x - 0.2, y + 6.1, x + 47.3, y + 12.7, "vcc")
+            canvas.rect("Metal2", x - 0.2, y + 0.3, x + 47.3, y + 3.9, "vsw")
+
+            # gate bar with its contacts
+            canvas.rect("GatPoly", x + 0.34, y + 10.18, x + 46.76, y + 10.7)
+            for step in range(46):
+                canvas.rect("Cont", x + 0.6 + step, y + 10.36, x + 0.76 + step, y + 10.52)
+
+            # well tie
+            canvas.place("ntap1", {"w": "46u", "l": "1.2u"}, x + 0.5, y + 11.4)
+            canvas.rect("NWell", x - 0.62, y + 10.0, x + 47.72, y + 12.84)
+            canvas.via("vcc", Box(x + 1.0, y + 11.53, x + 45.5, y + 12.47), "Metal1", "Metal2")
+
+            for step in range(5):
+                left = x + 2.0 + 9.5 * step
+                canvas.stack("vcc", Box(left, y + 6.1, left + 4.0, y + 12.7), "Metal2", "TopMetal2")
+                canvas.stack("vsw", Box(left, y + 0.3, left + 4.0, y + 3.9), "Metal2", "TopMetal1")
+        canvas.rect("Metal1", ENB_SPINE[0], y + 10.2, x + 46.8, y + 10.7, "enb")
+        canvas.rect("Metal1", HEADER_X + 0.3, y + 10.31, x + 46.8, y + 10.57, "enb")
+        canvas.via("enb", Box(ENB_SPINE[0], y + 10.2, ENB_SPINE[1], y + 10.7), "Metal1", "Metal2")
+        canvas.rect("TopMetal1", HEADER_X - 0.5, y + 0.3, 353.5, y + 3.9, "vsw")
+        canvas.rect("ThickGateOx", HEADER_X - 0.62, y - 0.62, x + 47.72, y + 10.62)
+
+    # two bands 5 um apart, each under the width that needs slits (Slt.c)
+    canvas.rect("TopMetal2", 60.0, 288.5, 345.0, 306.2, "vcc")
+    canvas.rect("TopMetal2", 60.0, 311.2, 345.0, 328.0, "vcc")
+    canvas.rect("TopMetal2", 60.0, 288.5, 68.0, 328.0, "vcc")
+    canvas.rect("TopMetal1", 349.5, 150.0, 353.5, HEADER_ROWS[1] + 3.9, "vsw")
+
+    # enable inverter beside the header
+    nmos = canvas.place("nmosHV", mos_params("bias_mirror.spice", "xinvn"), 70.0, 292.0)
+    pmos = canvas.place("pmosHV", mos_params("bias_mirror.spice", "xinvp"), 70.0, 300.0)
+    canvas.rect("GatPoly", 70.34, 293.1, 70.79, 299.9)
+    canvas.rect("GatPoly", 69.8, 295.7, 70.79, 296.5)
+    canvas.rect("Cont", 69.9, 296.02, 70.06, 296.18)
+    canvas.rect("Cont", 70.3, 296.02, 70.46, 296.18)
+    enable = canvas.rect("Metal1", 60.0, 295.92, 70.55, 296.28, "en")
+    pin = canvas.rect("Metal1", 60.0, 295.6, 63.0, 296.6, "en")
+    canvas.label("Metal1", pin, "en")
+    for device, low, high in ((nmos, 292.2, 292.8), (pmos, 300.2, 301.8)):
+        drain = mos_strips(device)[1]
+        pad = canvas.rect("Metal1", drain.cx - 0.155, low, drain.cx + 0.155, high, "enb")
+        canvas.via("enb", pad, "Metal1", "Metal2")
+    canvas.rect("Metal2", 70.8, 292.2, 71.2, 301.8, "enb")
+    canvas.rect("Metal2", 70.8, 297.0, ENB_SPINE[1], 297.6, "enb")
+    canvas.rect("Metal1", 70.07, 302.0, 70.23, 303.6, "vcc")
+    canvas.place("ntap1", {"w": "2u", "l": "1.5u"}, 69.5, 303.4)
+    canvas.rect("NWell", 69.38, 302.0, 71.75, 303.5)
+    canvas.stack("vcc", Box(69.64, 303.53, 71.36, 304.77), "Metal1", "TopMetal2", Box(68.5, 302.2, 72.5, 306.2))
+    canvas.rect("Metal1", 70.07, 290.0, 70.23, 292.0, "gnd")
+    canvas.place("ptap1", {"w": "2u", "l": "1.5u"}, 69.3, 289.0)
+    canvas.rect("Metal1", 69.3, 289.0, 71.3, 290.5, "gnd")
+    canvas.rect("Metal2", 2.0, 289.1, 71.3, 290.4, "gnd")
+    canvas.via("gnd", Box(69.3, 289.0, 71.3, 290.5), "Metal1", "Metal2")
+    canvas.label("TopMetal2", Box(200.0, 318.0, 210.0, 326.0), "vcc")
+
+
+def mos_params(cell, device):
+    params = spice_sizes(cell)[device]
+    return {"w": params["w"], "l": params["l"], "ng": params["ng"]}
+
+
+def cmim(canvas, x, y, w, l):
+    device = canvas.place("cmim", {"w": f"{w}u", "l": f"{l}u"}, x, y)
+    return cap_plates(device)
+
+
+# input capacitors, Cex and the emit pin on the left
+
+def input_side(canvas, base_bus):
+    plates = [cmim(canvas, 10.0, y, 80, 40) for y in (10.0, 55.0)]
+    for top, bottom in plates:
+        canvas.box("TopMetal1", top, "rf_in")
+        canvas.box("Metal5", bottom, "base")
+    canvas.rect("TopMetal2", 40.0, 20.0, 60.0, 85.0, "rf_in")
+    for top, _ in plates:
+        canvas.via("rf_in", Box(40.0, max(top.y1, 20.0) + 1.0, 60.0, min(top.y2, 85.0) - 1.0), "TopMetal1", "TopMetal2")
+    canvas.label("TopMetal2", Box(40.0, 40.0, 60.0, 60.0), "rf_in")
+
+    # base from the bottom plates, up the side and along Metal4 to the bus
+    canvas.rect("Metal5", 89.0, plates[0][1].y1, 92.5, plates[1][1].y2, "base")
+    canvas.rect("Metal5", 91.0, 35.0, 95.5, 104.0, "base")
+    canvas.rect("Metal4", 91.0, 86.0, 108.0, 92.0, "base")
+    canvas.via("base", Box(91.0, 86.0, 95.5, 92.0), "Metal4", "Metal5")
+    canvas.rect("Metal4", 104.5, 86.0, 108.0, base_bus.y2, "base")
+    canvas.via("base", Box(104.5, base_bus.y1, 108.0, base_bus.y2), "Metal2", "Metal4")
+    canvas.rect("Metal3", 104.5, base_bus.y1, 108.0, base_bus.y2, "base")
+    canvas.rect("Metal2", 104.5, base_bus.y1, 108.0, base_bus.y2, "base")
+
+    # shunt at rf_in
+    shunt = canvas.place("rppd", resistor("input_stage.spice", "xrshunt"), 96.5, 20.0)
+    low, high = resistor_pins(shunt)
+    canvas.rect("Metal1", low.x1, 2.0, low.x2, low.y2, "gnd")
+    canvas.stack("rf_in", Box(high.x1 - 0.5, high.y1, high.x2 + 0.5, high.y1 + 2.4), "Metal1", "TopMetal2",
+                 Box(high.cx - 2.0, high.y1 - 0.2, high.cx + 2.0, high.y1 + 3.2))
+    canvas.rect("TopMetal2", 58.0, high.y1 - 0.2, high.cx + 2.0, high.y1 + 3.2, "rf_in")
+
+    # Cex between base and emit, under the emit pin
+    top, bottom = cmim(canvas, 70.0, 97.0, 20, 20)
+    canvas.box("TopMetal1", top, "base")
+    canvas.box("Metal5", bottom, "emit")
+    canvas.rect("TopMetal2", 72.0, 99.0, 97.0, 115.0, "base")
+    canvas.via("base", Box(72.0, 99.0, 88.0, 115.0), "TopMetal1", "TopMetal2")
+    canvas.stack("base", Box(91.5, 98.0, 95.5, 104.0), "Metal5", "TopMetal2", Box(91.5, 98.0, 96.5, 104.0))
+    canvas.rect("Metal5", 72.0, bottom.y2 - 1.0, 88.0, 124.0, "emit")
+    canvas.stack("emit", Box(72.0, 118.2, 88.0, 124.0), "Metal5", "TopMetal2")
+    canvas.rect("TopMetal2", 0.0, 120.0, 112.0, 136.0, "emit")
+    canvas.stack("emit", Box(104.5, 120.0, 112.0, 136.0), "Metal3", "TopMetal2")
+    canvas.label("TopMetal2", Box(0.0, 122.0, 6.0, 134.0), "emit")
+
+
+# feedback follower between the left capacitors and Q2
+
+def follower(canvas):
+    for y in (160.0, 205.0):
+        top, bottom = cmim(canvas, 10.0, y, 80, 40)
+        canvas.box("TopMetal1", top, "e3")
+        canvas.box("Metal5", bottom, "fb")
+    canvas.rect("Metal5", 2.0, 165.0, 10.0, 240.0, "fb")
+    canvas.stack("fb", Box(2.0, 165.0, 8.0, 240.0), "Metal5", "TopMetal2")
+    canvas.rect("TopMetal2", 0.0, 165.0, 8.0, 240.0, "fb")
+    canvas.label("TopMetal2", Box(0.0, 195.0, 6.0, 210.0), "fb")
+    canvas.rect("TopMetal1", 84.0, 172.0, 97.0, 215.0, "e3")
+    canvas.stack("e3", Box(92.0, 175.0, 96.0, 177.5), "Metal3", "TopMetal1", Box(91.0, 172.0, 97.0, 180.0))
+
+    # Cfb1 from the collector bus
+    top, bottom = cmim(canvas, 100.0, 158.0, 36, 36)
+    canvas.box("TopMetal1", top, "sense")
+    canvas.box("Metal5", bottom, "b3")
+    canvas.stack("sense", Box(106.0, 143.0, 112.0, 149.0), "Metal2", "TopMetal1")
+    canvas.rect("TopMetal1", 106.0, 143.0, 112.0, 165.0, "sense")
+
+    q3 = canvas.place("npn13G2", npn_params("feedback_follower.spice", "xq3"), 145.0, 172.0)
+    collector, base, emitter = npn_terminals(q3)
+    canvas.rect("Metal5", bottom.x2 - 1.0, 166.0, 140.5, 172.0, "b3")
+    canvas.stack("b3", Box(138.0, 169.0, 140.5, 171.0), "Metal1", "Metal5")
+    canvas.rect("Metal1", 138.0, base.y1, base.x1 + 0.5, base.y2, "b3")
+    canvas.rect("Metal3", 146.0, emitter.y1, 149.0, 179.9, "e3")
+    canvas.via("e3", Box(146.0, emitter.y1, 149.0, emitter.y2), "Metal2", "Metal3")
+    canvas.rect("Metal3", 92.0, 175.0, 149.0, 177.5, "e3")
+    canvas.stack("vsw", Box(155.5, collector.y1, 159.0, 176.5), "Metal1", "TopMetal1", Box(155.5, collector.y1, 159.5, 176.5))
+    canvas.rect("TopMetal1", 155.5, 173.0, 159.5, 286.0, "vsw")
+
+    # emitter sink to a local tie
+    sink = canvas.place("rppd", resistor("feedback_follower.spice", "xrsink"), 140.0, 180.0)
+    low, high = resistor_pins(sink)
+    canvas.stack("e3", Box(low.x1, 178.4, 149.0, low.y2), "Metal1", "Metal3")
+    canvas.place("ptap1", {"w": "10u", "l": "2u"}, 140.0, 189.0)
+    canvas.rect("Metal1", high.x1, high.y1, high.x2, 191.0, "gnd")
+    canvas.rect("Metal1", 132.0, 189.0, 150.0, 191.0, "gnd")
+    canvas.rect("Metal2", 132.0, 151.5, 134.0, 231.0, "gnd")
+    canvas.via("gnd", Box(132.0, 151.5, 134.0, 153.5), "Metal1", "Metal2")
+    canvas.via("gnd", Box(132.0, 189.0, 134.0, 191.0), "Metal1", "Metal2")
+
+    # divider and diode
+    top_resistor = canvas.place("rppd", resistor("feedback_follower.spice", "xrtop"), 120.0, 198.0)
+    low, high = resistor_pins(top_resistor)
+    canvas.stack("b3", Box(118.5, 194.0, 122.5, low.y2), "Metal1", "Metal5")
+    canvas.stack("vsw", Box(118.5, high.y1, 122.5, high.y1 + 2.4), "Metal1", "TopMetal1")
+    canvas.rect("TopMetal1", 118.5, high.y1, 159.5, high.y1 + 4.0, "vsw")
+    bottom_resistor = canvas.place("rppd", resistor("feedback_follower.spice", "xrbot"), 126.0, 198.0)
+    low, high = resistor_pins(bottom_resistor)
+    canvas.stack("b3", Box(124.5, 194.0, 128.5, low.y2), "Metal1", "Metal5")
+    diode = canvas.place("npn13G2", npn_params("feedback_follower.spice", "xqdiode"), 135.0, 225.0)
+    collector, base, emitter = npn_terminals(diode)
+    canvas.rect("Metal1", high.x1, high.y1, high.x2, base.y2, "d3")
+    canvas.rect("Metal1", high.x1, base.y1, base.x1 + 0.3, base.y2, "d3")
+    canvas.rect("Metal1", base.x2 - 0.3, base.y1, 136.8, base.y2, "d3")
+    canvas.rect("Metal1", collector.x2 - 0.3, collector.y1, 136.8, collector.y2, "d3")
+    canvas.rect("Metal1", 136.2, base.y1, 136.8, collector.y2, "d3")
+    canvas.rect("Metal2", 132.0, emitter.y1, emitter.x2, emitter.y2, "gnd")
+    canvas.place("ptap1", {"w": "3u", "l": "2u"}, 131.0, 229.5)
+    canvas.rect("Metal1", 131.0, 229.5, 134.0, 231.5, "gnd")
+    canvas.via("gnd", Box(132.0, 229.5, 134.0, 231.0), "Metal1", "Metal2")
+
+
+def npn_params(cell, device):
+    return {"Nx": int(spice_sizes(cell)[device]["Nx"])}
+
+
+# cascode base divider and its decoupling
+
+def cascode_bias(canvas, vcas_stack):
+    canvas.rect("Metal3", vcas_stack.x1, vcas_stack.y1, vcas_stack.x2, 196.5, "vcas")
+    canvas.rect("Metal3", vcas_stack.x1, 193.5, 236.0, 196.5, "vcas")
+    canvas.stack("vcas", Box(232.0, 193.5, 236.0, 197.87), "Metal1", "TopMetal1")
+    top, bottom = cmim(canvas, 250.0, 200.0, 40, 40)
+    canvas.box("TopMetal1", top, "vcas")
+    canvas.box("Metal5", bottom, "gnd")
+    canvas.rect("TopMetal1", 232.0, 193.5, 254.0, 197.5, "vcas")
+    canvas.rect("TopMetal1", 248.0, 193.5, 254.0, 203.0, "vcas")
+
+    upper = canvas.place("rppd", resistor("cascode_bias.spice", "xrtop"), 238.0, 198.0)
+    low, high = resistor_pins(upper)
+    lower = canvas.place("rppd", resistor("cascode_bias.spice", "xrbot"), 243.0, 198.0)
+    lower_low, lower_high = resistor_pins(lower)
+    canvas.rect("Metal1", 232.0, 196.6, lower_low.x2, low.y2, "vcas")
+    canvas.stack("vsw", Box(high.x1, high.y1, high.x2, high.y1 + 2.4), "Metal1", "TopMetal1")
+    canvas.rect("TopMetal1", high.x1, high.y1, high.x2, 287.0, "vsw")
+
+    # ground of the divider and the capacitor, up to the ring
+    canvas.place("ptap1", {"w": "3u", "l": "2u"}, 243.0, 240.0)
+    canvas.rect("Metal1", lower_high.x1, lower_high.y1, lower_high.x2, 241.0, "gnd")
+    canvas.rect("Metal5", 243.0, 240.0, bottom.x1 + 1.0, 242.0, "gnd")
+    canvas.stack("gnd", Box(243.0, 240.0, 246.0, 242.0), "Metal1", "Metal5")
+    canvas.rect("Metal4", 244.0, 240.0, 246.0, 328.0, "gnd")
+    canvas.stack("gnd", Box(243.5, 324.0, 246.5, 328.0), "Metal1", "Metal4")
+
+
+# mirror: base resistor bank, helper, level shift, switches
+
+BANK_X = 112.0
+BANK_Y = 62.0
+BANK_PITCH = 2.5
+
+
+def mirror(canvas, reference):
+    unit = resistor("bias_mirror.spice", "xrb")
+    if resistor("bias_mirror.spice", "xrbref_01") != unit:
+        raise RuntimeError("Rb and the reference's base resistor units differ")
+    pins = []
+    for index in range(25):
+        device = canvas.place("rppd", unit, BANK_X + index * BANK_PITCH, BANK_Y)
+        pins.append(resistor_pins(device))
+
+    # the reference's string snakes through units 1 to 24
+    for index in range(1, 24):
+        low_a, high_a = pins[index]
+        low_b, high_b = pins[index + 1]
+        net = f"rbref_{index:02d}"
+        if index % 2:
+            canvas.rect("Metal1", high_a.x1, high_a.y1, high_b.x2, high_a.y2 + 0.4, net)
+        else:
+            canvas.rect("Metal1", low_a.x1, low_a.y1 - 0.4, low_b.x2, low_a.y2, net)
+    canvas.rect("Metal1", pins[0][0].x1, pins[0][0].y1 - 0.4, pins[1][0].x2, pins[0][0].y2, "bb")
+
+    # Rb to the base
+    canvas.stack("base", Box(111.5, pins[0][1].y1, 113.5, 71.0), "Metal1", "Metal4")
+    canvas.rect("Metal4", 111.5, pins[0][1].y1, 113.5, 92.0, "base")
+    canvas.rect("Metal4", 104.5, 86.0, 113.5, 92.0, "base")
+
+    # bref from the end of the string to the reference's base strip
+    end = pins[24][0]
+    canvas.stack("bref", Box(end.x1 - 0.2, 60.0, end.x2 + 0.2, end.y2), "Metal1", "Metal2")
+    canvas.rect("Metal2", end.x1 - 0.2, 60.0, end.x2 + 0.2, 97.5, "bref")
+    canvas.rect("Metal2", end.x1 - 0.2, 96.0, 201.0, 97.5, "bref")
+    canvas.rect("Metal1", reference[1].x1, 95.0, 201.0, 97.5, "bref")
+    canvas.via("bref", Box(198.8, 96.0, 201.0, 97.5), "Metal1", "Metal2")
+
+    # bb node: Rpull and the helper's emitter
+    canvas.stack("bb", Box(112.0, 58.5, 116.0, pins[0][0].y2), "Metal1", "Metal3")
+    canvas.rect("Metal3", 112.0, 58.5, 119.5, 61.0, "bb")
+    canvas.rect("Metal3", 117.0, 58.5, 119.5, 81.0, "bb")
+    canvas.rect("Metal3", 117.0, 79.0, 263.0, 81.0, "bb")
+    pull = canvas.place("rppd", resistor("bias_mirror.spice", "xrpull"), 108.5, 42.0)
+    low, high = resistor_pins(pull)
+    canvas.rect("Metal1", low.x1, 2.0, low.x2, low.y2, "gnd")
+    canvas.rect("Metal1", high.x1, high.y1, 113.0, 58.6, "bb")
+
+    helper = canvas.place("npn13G2", npn_params("bias_mirror.spice", "xqhelp"), 262.0, 80.0)
+    collector, base, emitter = npn_terminals(helper)
+    canvas.via("bb", Box(emitter.x1, emitter.y1, emitter.x2, emitter.y2), "Metal2", "Metal3")
+    canvas.rect("Metal3", emitter.x1, 79.0, emitter.x2, emitter.y2, "bb")
+    canvas.rect("Metal1", collector.x1 + 0.3, collector.y1, collector.x2 - 0.3, 84.5, "vsw")
+    canvas.stack("vsw", Box(collector.x1 + 0.3, 82.0, collector.x2 - 0.3, 84.5), "Metal1", "TopMetal1",
+                 Box(collector.x1, 82.0, collector.x2 + 0.5, 86.0))
+    canvas.rect("TopMetal1", collector.x1, 82.0, 353.5, 86.0, "vsw")
+
+    # tie beside the helper, up to the row's tie
+    canvas.place("ptap1", {"w": "2u", "l": "6.5u"}, 265.8, 77.0)
+    canvas.rect("Metal1", 265.8, 77.0, 267.8, 103.0, "gnd")
+
+    # iref: helper base, level shift, Cref, the off switch and the pin
+    canvas.rect("Metal1", 255.0, base.y1, base.x1 + 0.3, base.y2, "iref")
+    canvas.stack("iref", Box(255.0, 76.5, 257.5, base.y2), "Metal1", "Metal2")
+    canvas.rect("Metal2", 255.0, 76.5, 257.5, 85.5, "iref")
+    shift = canvas.place("rppd", resistor("bias_mirror.spice", "xrshift"), 185.0, 90.0)
+    low, high = resistor_pins(shift)
+    canvas.stack("iref", Box(low.x1, 83.5, low.x2, low.y2), "Metal1", "Metal2")
+    canvas.rect("Metal2", low.x1, 83.5, 257.5, 85.5, "iref")
+    canvas.rect("Metal1", high.x1, high.y1, reference[0].x2, 94.3, "cref")
+    canvas.label("Metal2", Box(240.0, 83.5, 250.0, 85.5), "iref")
+
+    top, bottom = cmim(canvas, 215.0, 10.0, 36, 36)
+    canvas.box("TopMetal1", top, "iref")
+    canvas.box("Metal5", bottom, "gnd")
+    canvas.rect("Metal2", 229.0, 47.5, 233.0, 85.5, "iref")
+    canvas.stack("iref", Box(229.0, 47.5, 233.0, 51.5), "Metal2", "TopMetal1")
+    canvas.rect("TopMetal1", 229.0, 44.0, 233.0, 51.5, "iref")
+    canvas.stack("gnd", Box(238.0, 2.0, 248.0, 6.0), "Metal1", "Metal5")
+    canvas.rect("Metal5", 238.0, 2.0, 248.0, bottom.y1 + 1.0, "gnd")
+
+    switch = canvas.place("nmosHV", mos_params("bias_mirror.spice", "xiref_off"), 205.0, 55.0)
+    strips = mos_strips(switch)
+    drain = strips[1]
+    pad = canvas.rect("Metal1", drain.cx - 0.155, 55.5, drain.cx + 0.155, 59.5, "iref")
+    canvas.via("iref", pad, "Metal1", "Metal2")
+    canvas.rect("Metal2", drain.cx - 0.2, 55.5, drain.cx + 0.2, 85.5, "iref")
+    for source in (strips[0], strips[2]):
+        canvas.rect("Metal1", source.x1, 50.5, source.x2, 55.2, "gnd")
+    canvas.rect("Metal1", strips[0].x1, 50.5, strips[2].x2, 51.0, "gnd")
+    canvas.place("ptap1", {"w": "4u", "l": "2u"}, 203.5, 47.5)
+    canvas.rect("Metal1", 203.5, 47.5, 207.5, 49.5, "gnd")
+    canvas.rect("Metal1", strips[0].x1, 49.0, strips[0].x2, 50.6, "gnd")
+    canvas.rect("Metal2", 203.5, 2.0, 205.0, 49.5, "gnd")
+    canvas.via("gnd", Box(203.5, 47.5, 205.0, 49.5), "Metal1", "Metal2")
+    canvas.rect("GatPoly", strips[0].x2 + 0.11, 60.1, strips[2].x1 - 0.11, 60.7)
+    canvas.rect("Cont", drain.cx - 0.08, 60.36, drain.cx + 0.08, 60.52)
+    canvas.rect("Metal1", 202.0, 60.31, drain.cx + 0.13, 60.57, "enb")
+    canvas.stack("enb", Box(202.0, 59.8, 204.0, 61.5), "Metal1", "Metal3")
+    canvas.rect("Metal3", 202.0, 52.0, 204.0, 61.5, "enb")
+    canvas.rect("Metal3", ENB_SPINE[0], 52.0, 204.0, 53.5, "enb")
+    canvas.rect("Metal2", ENB_SPINE[0], 52.0, ENB_SPINE[1], 314.0, "enb")
+    canvas.via("enb", Box(ENB_SPINE[0], 52.0, ENB_SPINE[1], 53.5), "Metal2", "Metal3")
+
+    # reference emitter resistor below the row
+    emitter_resistor = canvas.place("rsil", resistor("bias_mirror.spice", "xreref"), 195.5, 80.0)
+    low, high = resistor_pins(emitter_resistor)
+    canvas.stack("eref", Box(196.0, 86.0, 199.0, 89.5), "Metal1", "Metal3")
+    canvas.rect("Metal1", high.x1, high.y1, high.x2, 89.5, "eref")
+    canvas.stack("gnd", Box(low.x1, 77.5, low.x2, low.y2), "Metal1", "Metal2")
+    canvas.rect("Metal2", low.x1, 2.0, low.x2, low.y2, "gnd")
+
+
+# tank, output buffer and the supply capacitors on the right
+
+def tank_side(canvas, tank_run):
+    top, bottom = cmim(canvas, 305.0, 238.0, 42, 42)
+    canvas.box("TopMetal1", top, "tank")
+    canvas.box("Metal5", bottom, "vsw")
+    canvas.rect("Metal5", bottom.x2 - 1.0, 240.0, 353.5, 276.0, "vsw")
+    canvas.via("vsw", Box(349.5, 240.0, 353.5, 276.0), "Metal5", "TopMetal1")
+    buffer_top, buffer_bottom = cmim(canvas, 302.0, 192.0, 36, 36)
+    canvas.box("TopMetal1", buffer_top, "tank")
+    canvas.box("Metal5", buffer_bottom, "b6")
+    canvas.rect("TopMetal1", 315.0, 183.2, 325.0, 240.0, "tank")
+    canvas.stack("tank", Box(315.0, tank_run.y1, 325.0, tank_run.y2), "Metal3", "TopMetal2")
+    tank = canvas.rect("TopMetal2", 315.0, tank_run.y1, 440.0, tank_run.y2, "tank")
+    canvas.label("TopMetal2", Box(434.0, tank.y1, 440.0, tank.y2), "tank")
+
+    # Rload from the tank run up to Ctank's bottom plate
+    load = canvas.place("rsil", resistor("tank_load.spice", "xrload"), 341.0, 190.0)
+    low, high = resistor_pins(load)
+    canvas.rect("Metal3", tank_run.x2 - 1.0, tank_run.y1, 347.0, tank_run.y2, "tank")
+    canvas.stack("tank", Box(low.x1, tank_run.y1 + 1.0, low.x2, low.y2), "Metal1", "Metal3")
+    canvas.stack("vsw", Box(high.x1, high.y1, high.x2, max(high.y1 + 1.5, bottom.y1 + 1.5)), "Metal1", "Metal5")
+
+    # supply capacitors, top plates on the vsw spine
+    for y in (240.0, 196.0):
+        plate, base_plate = cmim(canvas, 356.0, y, 80, 40)
+        canvas.box("TopMetal1", plate, "vsw")
+        canvas.box("Metal5", base_plate, "gnd")
+        canvas.rect("TopMetal1", 352.0, y + 10.0, 358.0, y + 30.0, "vsw")
+        canvas.stack("gnd", Box(434.0, y + 4.0, 438.0, y + 36.0), "Metal1", "Metal5")
+    canvas.rect("TopMetal2", 349.5, 282.0, 440.0, 292.0, "vsw")
+    canvas.via("vsw", Box(349.5, 282.0, 353.5, 292.0), "TopMetal1", "TopMetal2")
+    canvas.rect("TopMetal1", 349.5, 82.0, 353.5, HEADER_ROWS[1] + 3.9, "vsw")
+    canvas.label("TopMetal2", Box(434.0, 282.0, 440.0, 292.0), "vsw")
+
+    # output follower
+    q6 = canvas.place("npn13G2", npn_params("output_buffer.spice", "xq6"), 306.0, 150.0)
+    collector, base, emitter = npn_terminals(q6)
+    canvas.rect("Metal1", collector.x1, collector.y1, collector.x2, 156.0, "vsw")
+    canvas.stack("vsw", Box(308.0, collector.y2, collector.x2, 156.0), "Metal1", "TopMetal1")
+    canvas.rect("TopMetal1", 308.0, 152.0, 353.5, 156.0, "vsw")
+    canvas.rect("Metal1", 303.0, base.y1, base.x1 + 0.3, base.y2, "b6")
+    canvas.rect("Metal1", 303.0, base.y1, 303.6, 163.0, "b6")
+    canvas.stack("b6", Box(301.0, 160.0, 304.0, 163.0), "Metal1", "Metal5")
+    canvas.rect("Metal5", 301.0, 160.0, 304.0, buffer_bottom.y1 + 1.0, "b6")
+    divider_bottom = canvas.place("rppd", resistor("output_buffer.spice", "xrbot"), 301.0, 7.0)
+    low, high = resistor_pins(divider_bottom)
+    canvas.rect("Metal1", low.x1, 2.0, low.x2, low.y2, "gnd")
+    divider_top = canvas.place("rppd", resistor("output_buffer.spice", "xrtop"), 306.0, 165.0)
+    low, high = resistor_pins(divider_top)
+    canvas.rect("Metal1", 301.0, 163.0, low.x2, low.y2, "b6")
+    canvas.stack("vsw", Box(305.5, high.y1, 309.5, high.y1 + 2.6), "Metal1", "TopMetal1")
+    canvas.rect("TopMetal1", 305.5, high.y1, 353.5, high.y1 + 4.0, "vsw")
+
+    # tie beside Q6, down to the terminator's ground
+    canvas.place("ptap1", {"w": "2u", "l": "6u"}, 326.5, 147.0)
+    canvas.rect("Metal1", 326.5, 109.5, 328.5, 153.0, "gnd")
+
+    # emitter sink and the output capacitors
+    sink = canvas.place("rppd", resistor("output_buffer.spice", "xrsink"), 306.0, 125.0)
+    low, high = resistor_pins(sink)
+    canvas.rect("Metal1", high.x1, high.y1, high.x2, 134.5, "e6")
+    canvas.rect("Metal2", high.x1, high.y1, high.x2, emitter.y2, "e6")
+    canvas.via("e6", Box(high.x1, high.y1, high.x2, 134.5), "Metal1", "Metal2")
+    canvas.stack("e6", Box(high.x1, 136.0, high.x2, 144.0), "Metal2", "TopMetal2")
+    canvas.rect("TopMetal2", high.x1, 136.0, 372.0, 144.0, "e6")
+    canvas.rect("Metal1", low.x1, low.y1 - 1.5, low.x2, low.y2, "gnd")
+    canvas.rect("Metal2", 310.0, 2.0, 322.0, low.y2, "gnd")
+    canvas.via("gnd", Box(310.0, low.y1 - 1.5, 322.0, low.y2), "Metal1", "Metal2")
+    plates = [cmim(canvas, 356.0, y, 80, 40) for y in (88.0, 132.0)]
+    for plate, base_plate in plates:
+        canvas.box("TopMetal1", plate, "e6")
+        canvas.box("Metal5", base_plate, "rf_out")
+    canvas.via("e6", Box(358.0, 136.0, 372.0, 144.0), "TopMetal1", "TopMetal2")
+    canvas.rect("TopMetal1", 360.0, 120.0, 370.0, 140.0, "e6")
+    canvas.rect("Metal5", 356.0, 127.0, 436.0, 133.0, "rf_out")
+    terminator = canvas.place("rppd", resistor("output_buffer.spice", "xrterm"), 340.0, 110.0)
+    low, high = resistor_pins(terminator)
+    canvas.stack("rf_out", Box(339.5, high.y1, 342.5, 114.5), "Metal1", "Metal5")
+    canvas.rect("Metal5", 339.5, high.y1, 357.0, 114.5, "rf_out")
+    canvas.rect("Metal1", 320.0, low.y1 - 0.6, low.x2, low.y2, "gnd")
+    canvas.via("gnd", Box(320.0, low.y1 - 0.6, 322.0, low.y2), "Metal1", "Metal2")
+    canvas.label("Metal5", Box(428.0, 100.0, 436.0, 116.0), "rf_out")
+
+
+# ground ring with its substrate ties
+
+WIDTH = 440.0
+HEIGHT = 330.0
+
+
+def ring(canvas):
+    canvas.place("ptap1", {"w": f"{WIDTH - 4.0:g}u", "l": "4u"}, 2.0, 2.0)
+    canvas.place("ptap1", {"w": f"{WIDTH - 4.0:g}u", "l": "4u"}, 2.0, HEIGHT - 6.0)
+    canvas.place("ptap1", {"w": "4u", "l": f"{HEIGHT - 13.0:g}u"}, 2.0, 6.5)
+    canvas.place("ptap1", {"w": "4u", "l": f"{HEIGHT - 13.0:g}u"}, WIDTH - 6.0, 6.5)
+    for layer in ("Metal1", "Metal2"):
+        canvas.rect(layer, 2.0, 2.0, WIDTH - 2.0, 6.0, "gnd")
+        canvas.rect(layer, 2.0, HEIGHT - 6.0, WIDTH - 2.0, HEIGHT - 2.0, "gnd")
+        canvas.rect(layer, 2.0, 2.0, 6.0, HEIGHT - 2.0, "gnd")
+        canvas.rect(layer, WIDTH - 6.0, 2.0, WIDTH - 2.0, HEIGHT - 2.0, "gnd")
+    canvas.label("Metal2", Box(200.0, 2.0, 210.0, 6.0), "gnd")
+
+    # the row's ties down to the ring
+    canvas.rect("Metal2", 297.0, 2.0, 299.0, 153.5, "gnd")
+    canvas.via("gnd", Box(297.0, 101.0, 299.0, 103.0), "Metal1", "Metal2")
+    canvas.via("gnd", Box(297.0, 151.5, 299.0, 153.5), "Metal1", "Metal2")
+
+
+def build():
+    canvas = Canvas()
+    terminals, sense, base = q1_row(canvas)
+    vcas, tank_run = cascode(canvas, sense)
+    header(canvas)
+    input_side(canvas, base)
+    follower(canvas)
+    cascode_bias(canvas, vcas)
+    mirror(canvas, terminals[REFERENCE])
+    tank_side(canvas, tank_run)
+    ring(canvas)
+    return canvas
+
+
+def main():
+    canvas = build()
+    problems = canvas.shorts()
+    for line in problems:
+        print(line, file=sys.stderr)
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    canvas.layout.write(OUTPUT)
+    print(f"wrote {OUTPUT}")
+    if problems:
+        sys.exit(1)
+
+
+main()
