@@ -20,7 +20,7 @@ signoff: layout
 check: test signoff
 
 # recorded runs, too long or too specific for ci
-runs: runs/calc_first_cut.txt runs/emitter_impedance.txt runs/signoff_schematic.csv
+runs: runs/calc_first_cut.txt runs/emitter_impedance.txt runs/signoff_extracted.csv
 
 runs/calc_first_cut.txt: calc/tfd.py
 	{ echo "# $(PYTHON) -m calc.tfd first-cut"; $(PYTHON) -m calc.tfd first-cut; } > $@
@@ -48,8 +48,8 @@ wire-loads: layout
 compression-extracted: layout
 	$(PYTHON) runs/compression_extracted.py
 
-runs/signoff_schematic.csv: build/signoff/ennead_front/spec/values.csv
-	{ echo "# copied from the last 'signoff run $(CONFIG)'"; cat $<; } > $@
+runs/signoff_extracted.csv: build/signoff/ennead_front/spec/values.csv
+	{ echo "# copied from the last 'signoff run $(CONFIG)', extracted core (netlist 'configured')"; cat $<; } > $@
 
 clean:
 	rm -rf build .pytest_cache
@@ -69,4 +69,4 @@ layout:
 	klayout -zz -r layout/lna_core.py
 
 layout-plot: layout
-	$(PYTHON_EXE) layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py

@@ -15,7 +15,7 @@ The architecture was reviewed against the specification by hand calculation befo
    * - R1
      - A follower that senses only ic/gm2 can put at most about -0.3 ohm into Q1's emitter, far short of the match.
      - high
-     - Rsense (rsil, 12 ohm) between Q1's collector and Q2's emitter. The emitter impedance reads -1.58 + j6.01 ohm at 2.44 GHz and tt, so the feedback carries a real share of the match.
+     - Rsense (rsil, 12 ohm) between Q1's collector and Q2's emitter. The emitter impedance reads -1.63 + j6.62 ohm at 2.44 GHz and tt, so the feedback carries a real share of the match.
      - ``runs/emitter_impedance.txt`` (``make runs/emitter_impedance.txt``); sp bench at ff_cold, S11 -11.6 dB. The planted fault ``tests/faults/transformer_polarity.patch`` reverses the secondary and must fail the S11 row (S11 -6.2 dB at tt on the schematic).
    * - R2
      - With Q = 10 windings the paper's relations call for k^2/n above 1.
@@ -25,7 +25,7 @@ The architecture was reviewed against the specification by hand calculation befo
    * - R3
      - IIP3 at the first design point misses -8 dBm.
      - high
-     - Q1 at 12.4 mA with Rsense relieving the follower. The schematic compression sweep fits -3.58 dBm at tt. The corner figure belongs to the model, which is not built yet.
+     - Q1 at 12.4 mA with Rsense relieving the follower. The schematic compression sweep fits -4.5 dBm at tt and -5.1 dBm at its worst crossing (ff, 1.62 V, 85 C). The corner figure belongs to the model, which is not built yet.
      - compression bench; the model rows are listed in ``signoff/pending``.
    * - R4
      - The mirror's reference exceeds 1.4 V collector-emitter, and iref has no compliance at -40 C.

@@ -16,7 +16,7 @@ Miller capacitance from Rsense
    S21 was 7 dB with Cex at 3.9 pF because the collector swing that Rsense creates multiplies Q1's base-collector capacitance. Cex was cut to 0.6 pF.
 
 Secondary loop resistance
-   With L2 near 0.8 nH the follower's output resistance dominated the secondary loop, the induced voltage lagged by nearly 90 degrees, and no L1 gave a match. L1 and n were searched on the schematic's S-parameters at tt with Cex and Ctank, which settled at L1 = 0.545 nH and n = 0.80. The search was not kept as a script, and the recorded k sweep is still to be built.
+   With L2 near 0.8 nH the follower's output resistance dominated the secondary loop, the induced voltage lagged by nearly 90 degrees, and no L1 gave a match. L1 and n were searched on the schematic's S-parameters at tt with Cex and Ctank, which settled at L1 = 0.545 nH and n = 0.80. The search was not kept as a script. The recorded k sweep (``runs/k_sweep.csv``) now starts each design from the calculator and settles it on the schematic.
 
 Input reflection at 0.1 GHz
    mu' was 1.057 because the base, seen through Cin, reflects 0.946 at 0.1 GHz. A 2 kohm shunt at rf_in brings mu_min to 1.11.
@@ -28,7 +28,7 @@ Collector-emitter voltage with en low
    Q3, Q6 and the helper saw the whole supply with en low. A pMOS header now removes the supply from the core with en low.
 
 Gain at slow transistors with fast passives
-   At ss, 1.62 V and -40 C with bcs resistors and capacitors (hbt wcs), S21 was 9.75 dB and the transient gain 9.68 dB (``runs/crossings_before_mend.csv``). At a fixed bias current the gain follows Rload, and rsil is 14% low at bcs, while the lock's corners pair slow transistors with slow passives only. Rload was lengthened from 42 um to 58.8 um and L1 moved from 0.545 nH to 0.58 nH to re-centre the real-part match. S21 is now 11.67 dB at that crossing, which stays in ``signoff/ennead_front.toml`` as the corner ss_bcs_cold.
+   At ss, 1.62 V and -40 C with bcs resistors and capacitors (hbt wcs), S21 was 9.75 dB and the transient gain 9.68 dB (``runs/crossings_before_mend.csv``). At a fixed bias current the gain follows Rload, and rsil is 14% low at bcs, while the lock's corners pair slow transistors with slow passives only. Rload was lengthened from 42 um to 58.8 um and L1 moved from 0.545 nH to 0.58 nH to re-centre the real-part match. S21 is now 11.48 dB at that crossing on the schematic with wire loads and 11.38 dB on the extracted core, and the crossing stays in ``signoff/ennead_front.toml`` as the corner ss_bcs_cold.
 
 Operating point with en low after the core split
    Once the wire-load capacitors left lna_core, the op bench's en-low operating point stopped converging, because sense and Q2's emitter were then held only by junction leakage. The op and tran benches set rshunt to 1 Tohm, the size of gmin, so that every node has a DC path.
@@ -37,4 +37,10 @@ Probe paths that read zero
    After the split, sense, base and vcas are ports of the body and carry the core's net names (``xdut.xcore.sense``), not the body's inner names. A B-source that names a node that does not exist reads 0 V without an error, and the op bench's Q1 collector-emitter figure dropped out of the maximum silently. The probe paths were corrected, and a new path is checked by printing its value once.
 
 Ringing in the beta-helper mirror
-   A 5% step of iref made the supply current rise to 0.83 of its change within 6 ns, fall back to 0.61 and creep up over 50 ns, with a reversal of 52% of the change at ff, 1.98 V and -40 C with wcs passives (mirror_step bench). The 3 pF cap_cmim at the helper's emitter (Cbb) formed a second pole with the helper's 200 ohm emitter resistance. Cbb was removed, which brought the reversal to 22% there and did not raise NF. Its overshoot beyond the settled change stays below 1% at every corner and crossing.
+   A 5% step of iref made the supply current rise to 0.90 of its change within 8 ns, fall back to 0.57 and creep up over 50 ns, with a reversal of 52% of the change at ff, 1.98 V and -40 C with wcs passives (mirror_step bench). The 3 pF cap_cmim at the helper's emitter (Cbb) formed a second pole with the helper's emitter resistance of about 200 ohm. Cbb was removed, which brought the reversal to 22% there and did not raise NF. Its overshoot beyond the settled change stays below 1% at every corner and crossing.
+
+MIM plates over the area limit
+   Cin, Cvsw, Cfb2 and Cout were single 80 by 80 um cap_cmim devices, above the 5625 um2 that one MIM device may have (MIM.g). Each is now two 80 by 40 um plates in parallel, drawn and in the schematic, since the kit's LVS compares perimeter as well as area.
+
+Substrate ties counted too generously
+   The first layout read 10.5 um to the nearest tie, because the own LU.b measurement counted each npn13G2's uncontacted P+ ring as a tie. Counting only contacted P+ outside a well, Q2's strips lay 29.8 um and Q1's row 24.3 um from a tie. Ptap1 ties were added under Q1's row, above Q2, beside Q6 and beside the helper, and the largest distance is now 17.8 um (rules bench).

@@ -7,7 +7,7 @@ ennead-front impedance in q1's emitter with the feedback working, tt
 .temp 27
 .param vdd=1.8
 
-.include ../cells/lna_core.spice
+.include ../cells/lna_core_wired.spice
 .include ../cells/tfd_transformer.spice
 .include ../cells/tank_inductor.spice
 .include ../benches/supplies.spice
@@ -18,7 +18,7 @@ rsource src rf_in 50
 rload rf_out 0 50
 
 * the lna top level, opened at the primary to read its current
-xcore rf_in rf_out vcc 0 iref en emit fb tank vsw lna_core
+xcore rf_in rf_out vcc 0 iref en emit fb tank vsw lna_core_wired
 vprobe emit emit_primary dc 0
 xtransformer emit_primary fb 0 tfd_transformer
 xltank tank vsw tank_inductor

@@ -265,7 +265,7 @@ def simulate(folder, source, l1, n, k, bench):
 
 # search and final runs of one k
 
-def settle(k, source, evaluations):
+def settle(k, source, evaluations, bounds=(L1_BOUNDS, N_BOUNDS)):
     calc_l1, calc_n = calculator_start(k)
     design = Design(k=k, calc_l1=calc_l1, calc_n=calc_n)
     folder = (ROOT / WORK / f"k{k:.1f}").resolve()
@@ -290,7 +290,7 @@ def settle(k, source, evaluations):
         return value
 
     result = minimize(objective, np.array(START), method="Nelder-Mead",
-                      bounds=[L1_BOUNDS, N_BOUNDS],
+                      bounds=list(bounds),
                       options={"maxfev": evaluations, "initial_simplex": np.array(SIMPLEX),
                                "xatol": 1e-3, "fatol": 1e-3})
     design.evaluations = len(history)
@@ -392,6 +392,12 @@ def main():
     parser = argparse.ArgumentParser(description="TFD match redesigned over k on the wired schematic at tt.")
     parser.add_argument("--jobs", type=int, default=3, help="parallel simulations, at most 3")
     parser.add_argument("--evaluations", type=int, default=EVALUATIONS, help="S-parameter runs per k")
+    parser.add_argument("--couplings", type=float, nargs="+", default=COUPLINGS, help="values of k")
+    parser.add_argument("--l1-bounds", type=float, nargs=2, default=L1_BOUNDS,
+                        help="search bounds on L1, as multiples of the calculator's")
+    parser.add_argument("--n-bounds", type=float, nargs=2, default=N_BOUNDS,
+                        help="search bounds on n, as multiples of the calculator's")
+    parser.add_argument("--output", type=Path, default=OUTPUT, help="table; the plot is made for the default only")
     args = parser.parse_args()
     if not 1 <= args.jobs <= 3:
         sys.exit("--jobs must be 1 to 3")
@@ -414,15 +420,26 @@ def main():
 
     try:
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            designs = list(pool.map(lambda k: settle(k, source, args.evaluations), COUPLINGS))
+            designs = list(pool.map(
+                lambda k: settle(k, source, args.evaluations, (tuple(args.l1_bounds), tuple(args.n_bounds))),
+                args.couplings))
     except SweepError as error:
         sys.exit(f"k sweep: {error}")
 
     command = "python3 runs/k_sweep.py"
     if args.evaluations != EVALUATIONS:
         command += f" --evaluations {args.evaluations}"
-    write_csv(ROOT / OUTPUT, designs, limits["s11"], limits["loop"], command)
-    plot(ROOT / PLOT, designs, limits)
+    if list(args.couplings) != COUPLINGS:
+        command += " --couplings " + " ".join(f"{k:g}" for k in args.couplings)
+    if tuple(args.l1_bounds) != L1_BOUNDS:
+        command += " --l1-bounds " + " ".join(f"{bound:g}" for bound in args.l1_bounds)
+    if tuple(args.n_bounds) != N_BOUNDS:
+        command += " --n-bounds " + " ".join(f"{bound:g}" for bound in args.n_bounds)
+    if args.output != OUTPUT:
+        command += f" --output {args.output}"
+    write_csv(ROOT / args.output, designs, limits["s11"], limits["loop"], command)
+    if args.output == OUTPUT:
+        plot(ROOT / PLOT, designs, limits)
 
     failures = [(design.k, text) for design in designs for text in design.failures]
     for k, text in failures:

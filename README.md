@@ -20,29 +20,62 @@ ennead-front is a 2.4 GHz ISM-band low-noise amplifier macro on IHP SG13G2 for a
 
 ## Results
 
-Figures from `signoff run signoff/ennead_front.toml` of the schematic with estimated wire loads, copied in `runs/signoff_schematic.csv`. The core is not drawn yet, so no figure comes from an extracted layout. IIP3 and the model's S21 come from the model, which is not built yet.
+Figures from one `signoff run signoff/ennead_front.toml` on the extracted core (build/gds/lna_core.gds through signoff's capacitance-only extraction, with the lumped transformer and tank inductor), copied in `runs/signoff_extracted.csv`. The worst column covers the lock's five corners and the kept crossing ss_bcs_cold.
 
 | Row | Limit | tt | Worst | Worst corner | Source |
 |---|---|---|---|---|---|
-| S21 at 2.44 GHz | at least 10 dB | 12.41 dB | 11.28 dB | ss_cold | schematic, sp bench |
-| S11 over 2.40 to 2.4835 GHz | at most -8 dB | -11.29 dB | -8.60 dB | ss_hot | schematic, sp bench |
-| Noise figure at 2.44 GHz | at most 3.5 dB | 1.59 dB | 2.28 dB | ss_hot | schematic, noise bench |
-| mu, 0.1 to 20 GHz | at least 1.05 | 1.111 | 1.108 | ff_hot | schematic, stability bench |
-| Transient gain after enable | at least 10 dB | 12.31 dB | 11.14 dB | ss_cold | schematic, tran bench |
-| Supply power | at most 50 mW | 42.3 mW | | tt only | schematic, tran bench |
-| Largest DC collector-emitter voltage, 1.98 V and 85 C, both enable states | at most 1.4 V | | 1.282 V | ss | schematic, op bench |
-| S21, 20 mismatch samples | at least 10 dB | 12.17 dB least | | tt | schematic, sp bench |
-| S11, 20 mismatch samples | at most -8 dB | -10.78 dB worst | | tt | schematic, sp bench |
-| Noise figure, stretch | at most 2.8 dB | 1.59 dB | | tt | schematic, noise bench |
-| Input 1 dB compression, stretch | at least -18 dBm | -13.0 dBm | | tt | schematic, compression bench |
+| S21 at 2.44 GHz | at least 10 dB | 13.94 dB | 11.38 dB | ss_bcs_cold | extracted, sp bench |
+| S11 over 2.40 to 2.4835 GHz | at most -8 dB | -11.67 dB | -9.59 dB | ss_hot | extracted, sp bench |
+| Noise figure at 2.44 GHz | at most 3.5 dB | 1.54 dB | 2.22 dB | ss_hot | extracted, noise bench |
+| mu, 0.1 to 20 GHz | at least 1.05 | 1.115 | 1.114 | ss_cold | extracted, stability bench |
+| TFD loop margin, 0.1 to 20 GHz | at least 6 dB | 10.10 dB | 8.75 dB | ff_cold | extracted, loop bench |
+| Transient gain after enable | at least 10 dB | 13.82 dB | 11.31 dB | ss_bcs_cold | extracted, tran bench |
+| Supply power | at most 50 mW | 42.3 mW | | tt only | extracted, tran bench |
+| Largest DC collector-emitter voltage, 1.98 V and 85 C | at most 1.4 V | | 1.287 V | ss_bcs_cold | extracted, op bench |
+| S21, 20 mismatch samples | at least 10 dB | 13.58 dB least | | tt | extracted, sp bench |
+| S11, 20 mismatch samples | at most -8 dB | -11.30 dB worst | | tt | extracted, sp bench |
+| Noise figure, stretch | at most 2.8 dB | 1.54 dB | | tt only | extracted, noise bench |
+| Input 1 dB compression, stretch | at least -18 dBm | -13.89 dBm | | tt only | schematic with wire loads, compression bench |
 | IIP3 at 2.440/2.441 GHz | at least -8 dBm | not measured | | | model, not built |
 | Model S21 against transistors | at most 0.5 dB | not measured | | | model, not built |
-| Largest collector-emitter voltage with en low, own row | at most 1.4 V | | 0.164 V | ss | schematic, op bench |
-| IIP3 fit window difference, own row | at most 0.2 dB | 0.002 dB | | tt | schematic, compression bench |
+| Collector-emitter voltage with en low, own row | at most 1.4 V | | 0.164 V | ss_cold | extracted, op bench |
+| IIP3 fit window difference, own row | at most 0.2 dB | 0.001 dB | | tt only | schematic with wire loads, compression bench |
+| Mirror step overshoot, own row | at most 20% | 0.0% | 0.0% | every corner | extracted, mirror_step bench |
 
-The schematic compression sweep at tt fits an IIP3 of -3.58 dBm from a cubic fitted to its levels below the 1 dB point (compression bench, `iip3_fit_dbm`). That figure is not the specification's row, which is judged on the model.
+The compression bench stays on the schematic with the wire loads of `cells/lna_core_wires.spice` at every corner, since the model's fit is specified there. At tt its cubic fit gives an IIP3 of -4.5 dBm (`iip3_fit_dbm`), and -5.1 dBm at ff_hot_low, the worst of the corners and crossings (`runs/crossings.csv`). That figure is not the specification's row, which is judged on the model. The extracted compression sweep at tt is recorded in `runs/compression_extracted.txt` (`make compression-extracted`).
 
-Every open item of the specification, with its reason, is listed in `signoff/pending`, which CI prints.
+The drawn core, from `signoff run signoff/lna_core.toml`:
+
+| Figure | Value | Source |
+|---|---|---|
+| Area (lvs check) | 143,466 um2 (440 by 330 um) | extracted layout |
+| Wiring capacitance | 2,540 fF | extracted layout |
+| DRC errors (kit deck) | 0 | layout |
+| LVS | match | layout |
+| Largest distance to a contacted substrate tie (own row) | 17.8 um, at most 20 | layout, rules bench |
+| Wide-metal spacing violations (own row) | 0 | layout, rules bench |
+| Emitter windows unlike the row's (own row) | 0 | layout, rules bench |
+
+The wire loads of the schematic-only wrapper are regenerated from the extracted core's capacitance on each net (`make wire-loads`). With them the schematic reads S21 0.10 dB above the extracted core at tt and the same S11 within 0.01 dB (`runs/wire_load_gap.txt`).
+
+Every open item of the specification, with its reason, is listed in `signoff/pending`, which CI prints. The reference device drawn with another emitter length still passes signoff's LVS, which compares npn13G2 devices by emitter count only, so the own row emitter_match catches that fault and the LVS fault stays open with a 'tool:' reason.
+
+### Crossings
+
+Each block's shortest bench, and the compression fit, ran on the wired schematic at the crossings of the specification's ranges (`make crossings`, `runs/crossings.csv`). Before the gain mend, slow transistors with fast passives at -40 C gave S21 9.75 dB and a transient gain of 9.68 dB (`runs/crossings_before_mend.csv`), so that crossing is kept as the corner ss_bcs_cold. Supply power is a tt-only row, and the 51.3 mW at ff_wcs_hot is recorded beside it.
+
+| Crossing | S21 | S11 | NF | mu | Loop margin | IIP3 fit | P1dB |
+|---|---|---|---|---|---|---|---|
+| ss, 1.98 V, -40 C | 13.46 dB | -12.66 dB | 1.31 dB | 1.115 | 9.68 dB | -3.43 dBm | -12.73 dBm |
+| ff, 1.62 V, 85 C | 13.88 dB | -10.49 dB | 1.70 dB | 1.117 | 10.58 dB | -5.14 dBm | -14.60 dBm |
+| ss, bcs passives, -40 C | 11.48 dB | -10.21 dB | 1.45 dB | 1.126 | 11.68 dB | -4.40 dBm | -13.76 dBm |
+| ss, bcs passives, 85 C | 12.10 dB | -9.33 dB | 2.24 dB | 1.139 | 12.14 dB | -4.33 dBm | -13.78 dBm |
+| ff, wcs passives, -40 C | 14.93 dB | -13.20 dB | 1.00 dB | 1.102 | 8.15 dB | -4.24 dBm | -13.59 dBm |
+| ff, wcs passives, 85 C | 15.54 dB | -12.87 dB | 1.59 dB | 1.102 | 8.46 dB | -4.49 dBm | -13.77 dBm |
+
+### k sweep
+
+`make k-sweep` redesigns L1 and n for each k on the wired schematic at tt, starting from the calculator's lossy match and settling on the worst in-band S11 (`runs/k_sweep.csv`, `runs/k_sweep.png`). Every design keeps k^2/n below 0.5. The k = 0.9 design misses S11 at -6.99 dB, and a search with bounds twice as wide settled at the same point (`runs/k_sweep_k09_wide.csv`), so it stays open in `signoff/pending`. The designs at k = 0.7 and 0.8 match, but their loop margins of 5.8 and 5.4 dB fall below the loop row.
 
 ## Ports
 
@@ -55,28 +88,29 @@ Every open item of the specification, with its reason, is listed in `signoff/pen
 | iref | input | 0.5 mA reference current sunk into the mirror; the pin sits at 1.46 to 1.75 V, above vcc at -40 C, so it must be fed from a higher rail |
 | en | input | static enable, high at vcc; low opens the supply header and sinks iref |
 
-The transformer (L1 = 0.545 nH, n = 0.80, k = 0.4) and the tank inductor (1.5 nH) are lumped models with a series loss that gives Q = 10 at 2.44 GHz. They sit outside the drawn core.
+The transformer (L1 = 0.58 nH, n = 0.80, k = 0.4) and the tank inductor (1.5 nH) are lumped models with a series loss that gives Q = 10 at 2.44 GHz. They sit outside the drawn core.
 
 ## Layout of the sources
 
 | Folder | Contents |
 |---|---|
-| cells/ | hand-written SPICE, one block a file; `lna.spice` is the top level |
-| benches/ | ngspice testbenches: op, sp, noise, stability, tran, compression |
-| measure/ | noise figure, stability factor and compression measurements |
+| cells/ | hand-written SPICE, one block a file; `lna.spice` is the top level, `lna_core.spice` the drawn core, and `lna_wired.spice` the schematic-only top level with the wire loads of `lna_core_wires.spice`, which `layout/wire_loads.py` generates |
+| benches/ | ngspice testbenches: op, sp, noise, stability, loop, mirror_step, tran, and the compression command bench |
+| measure/ | noise figure, stability factor, loop gain, mirror step and compression measurements |
 | calc/ | design calculator for the transformer-feedback match |
-| signoff/ | sign-off configuration, the locked limits and the open items |
-| runs/ | recorded runs and the commands that made them |
-| doc/ | design review table and design failures |
-| tests/ | pytest tests; own inputs in tests/cases/ |
+| layout/ | the core's layout script, its plot, the own rule measurements and the wire-load generator |
+| signoff/ | the two sign-off configurations, the locked limits and the open items |
+| runs/ | recorded runs and the scripts and commands that made them |
+| doc/ | design review table, design failures and the layout plot |
+| tests/ | pytest tests; own inputs in tests/cases/, planted faults in tests/faults/ |
 
 ## Tools
 
-The project needs ngspice (45), Python 3.11 with the packages in `requirements.txt`, GNU make, the IHP SG13G2 PDK in `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice (45), KLayout (0.30) on the PATH, Python 3.11 with the packages in `requirements.txt`, GNU make, the IHP SG13G2 PDK in `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine, which runs the kit's DRC in KLayout and LVS and extraction in Magic and netgen. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Commands
 
-Set up a fresh machine and run the main job (package install, tests and the sign-off run):
+Set up a fresh machine and run the main job (package install, tests, the layout and both sign-off runs):
 
     bash .ci/run
 
@@ -84,4 +118,15 @@ Set up a fresh machine and pass the tests:
 
     make deps test
 
-`make check` runs the tests and `signoff run signoff/ennead_front.toml`, and is the command that CI runs. `signoff sim signoff/ennead_front.toml sp --corner tt` runs one bench at one corner. `make runs` renews the recorded runs.
+`make check` runs the tests, draws the core (`make layout`) and runs `signoff run` on `signoff/lna_core.toml` and `signoff/ennead_front.toml`; it is the command that CI runs. `signoff sim signoff/ennead_front.toml sp --corner tt` runs one bench at one corner.
+
+Recorded runs, too long or too specific for CI, each write their result under runs/ with failures included:
+
+| Target | Result |
+|---|---|
+| `make crossings` | `runs/crossings.csv` |
+| `make k-sweep` | `runs/k_sweep.csv`, `runs/k_sweep.png` |
+| `make wire-loads` | `cells/lna_core_wires.spice`, `runs/wire_load_gap.txt` |
+| `make compression-extracted` | `runs/compression_extracted.txt` |
+| `make layout-plot` | `doc/layout.png` |
+| `make runs` | the first-cut calculation, the emitter impedance and `runs/signoff_extracted.csv` |
