@@ -42,7 +42,7 @@ Figures from one `signoff run signoff/ennead_front.toml` on the extracted core (
 | IIP3 fit window difference, own row | at most 0.2 dB | 0.001 dB | | tt only | schematic with wire loads, compression bench |
 | Mirror step overshoot, own row | at most 20% | 0.0% | 0.0% | every corner | extracted, mirror_step bench |
 
-The compression bench stays on the schematic with the wire loads of `cells/lna_core_wires.spice` at every corner, since the model's fit is specified there. At tt its cubic fit gives an IIP3 of -4.5 dBm (`iip3_fit_dbm`), and -5.1 dBm at ff_hot_low, the worst of the corners and crossings (`runs/crossings.csv`). That figure is not the specification's row, which is judged on the model. The extracted compression sweep at tt is recorded in `runs/compression_extracted.txt` (`make compression-extracted`).
+The compression bench stays on the schematic with the wire loads of `cells/lna_core_wires.spice` at every corner, since the model's fit is specified there. At tt its cubic fit gives an IIP3 of -4.5 dBm (`iip3_fit_dbm`), and -5.1 dBm at ff_hot_low, the worst of the corners and crossings (`runs/crossings.csv`). That figure is not the specification's row, which is judged on the model. The same sweep on the extracted core at tt gives a small-signal gain of 13.92 dB, P1dB -13.81 dBm and an IIP3 fit of -4.51 dBm (`runs/compression_extracted.txt`, `make compression-extracted`).
 
 The drawn core, from `signoff run signoff/lna_core.toml`:
 
