@@ -2,36 +2,33 @@
 
 python3 runs/wire_load_gap.py
 """
-import re
 import subprocess
 import sys
 from pathlib import Path
 
+import crossings
+from k_sweep import SweepError, parse_figures
+
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = Path("runs/wire_load_gap.txt")
-FIGURES = ("s21_db", "s11_db")
+FIGURES = ["s21_db", "s11_db"]
 
 
 def figures(command):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    line = next((line for line in result.stdout.splitlines() if line.startswith("sp tt:")), "")
-    values = dict(re.findall(r"(\w+)=(\S+?)(?:,|$)", line))
-    missing = [name for name in FIGURES if name not in values]
-    if result.returncode != 0 or missing:
+    try:
+        return parse_figures(result.stdout, "sp", "tt", FIGURES)
+    except SweepError as error:
         tail = " | ".join((result.stdout + result.stderr).strip().splitlines()[-3:])
-        raise SystemExit(f"{' '.join(command)} gave no {', '.join(missing) or 'clean exit'}: {tail}")
-    return {name: float(values[name]) for name in FIGURES}
+        raise SystemExit(f"{' '.join(command)}: {error} (exit {result.returncode}: {tail})") from None
 
 
 def main():
-    wired_command = ["python3", "runs/crossings.py", "--benches", "sp", "--corners", "tt",
-                     "--output", "build/wire_load_gap_wired.csv"]
-    result = subprocess.run(wired_command, cwd=ROOT, capture_output=True, text=True)
-    rows = [line.split(",") for line in (ROOT / "build/wire_load_gap_wired.csv").read_text().splitlines()
-            if line.startswith("tt,") and ",sp,figure," in line]
-    wired = {row[9]: float(row[10]) for row in rows if row[9] in FIGURES}
-    if result.returncode != 0 or len(wired) != len(FIGURES):
-        raise SystemExit(f"{' '.join(wired_command)} failed: {result.stderr.strip()}")
+    # the crossings' configuration carries the wired schematic
+    crossings.write_config(["sp"])
+    wired_command = ["signoff", "sim", str(crossings.CONFIG), "sp", "--corner", "tt", "--schematic",
+                     "--samples", "0", "--out", "build/wire_load_gap_wired"]
+    wired = figures(wired_command)
 
     extracted_command = ["signoff", "sim", "signoff/ennead_front.toml", "sp", "--corner", "tt",
                          "--samples", "0", "--out", "build/wire_load_gap_extracted"]
