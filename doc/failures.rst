@@ -44,3 +44,6 @@ MIM plates over the area limit
 
 Substrate ties counted too generously
    The first layout read 10.5 um to the nearest tie, because the own LU.b measurement counted each npn13G2's uncontacted P+ ring as a tie. Counting only contacted P+ outside a well, Q2's strips lay 29.8 um and Q1's row 24.3 um from a tie. Ptap1 ties were added under Q1's row, above Q2, beside Q6 and beside the helper, and the largest distance is now 17.8 um (rules bench).
+
+Inner-net probes on the extracted core
+   On the first run of the op bench with the extracted core, Q2's collector-emitter voltage read 1.92 V and the buffer's emitter 0 V. The deck reached lna_core through the top level (``xdut.xcore.xbody...``), and signoff renames inner-net probes to the flat netlist's names only for a cell instance at the deck's top level, so those nodes did not exist. The op and compression decks now place lna_core at their top level beside the transformer and the tank inductor. The noise bench's per-device shares name schematic devices, which the extraction renumbers, so they moved to ``benches/noise_shares.spice``, which runs on the schematic only.
