@@ -17,10 +17,10 @@ test:
 signoff: layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-check: test signoff
+check: test model-test signoff
 
 # recorded runs, too long or too specific for ci
-runs: runs/calc_first_cut.txt runs/emitter_impedance.txt runs/signoff_extracted.csv
+runs: runs/calc_first_cut.txt runs/emitter_impedance.txt runs/signoff_extracted.csv runs/signoff_core.csv
 
 runs/calc_first_cut.txt: calc/tfd.py
 	{ echo "# $(PYTHON) -m calc.tfd first-cut"; $(PYTHON) -m calc.tfd first-cut; } > $@
@@ -49,7 +49,14 @@ compression-extracted: layout
 	$(PYTHON) runs/compression_extracted.py
 
 runs/signoff_extracted.csv: build/signoff/ennead_front/spec/values.csv
-	{ echo "# copied from the last 'signoff run $(CONFIG)', extracted core (netlist 'configured')"; cat $<; } > $@
+	{ echo "# copied from the last 'signoff run $(CONFIG)', extracted core (netlist 'configured'); the model rows iip3 and model_s21 come from the model fitted on the schematic with estimated wire loads, model_s21 against the extracted core"; cat $<; } > $@
+
+# the drawn core's figures and verdict from the last 'signoff run signoff/lna_core.toml'
+runs/signoff_core.csv: build/signoff/lna_core/report.json
+	$(PYTHON) -c 'import json, sys; report = json.load(open(sys.argv[1])); \
+	  print("# copied from build/signoff/lna_core/report.json of the last signoff run signoff/lna_core.toml, drawn and extracted core"); \
+	  print("figure,value"); print("verdict," + report["verdict"]); \
+	  [print(f"{name},{value:.6g}") for name, value in report["figures"].items()]' $< > $@
 
 clean:
 	rm -rf build .pytest_cache
@@ -70,3 +77,38 @@ layout:
 
 layout-plot: layout
 	$(PYTHON) layout/plot_layout.py
+
+# the passband model against its testbench: the typical set must pass and both faulty sets must fail
+MODEL_BUILD := build/model
+
+.PHONY: model-test
+model-test:
+	mkdir -p $(MODEL_BUILD)
+	iverilog -g2012 -o $(MODEL_BUILD)/lna_model_tb.vvp model/lna_model.sv model/lna_model_tb.sv
+	vvp -n $(MODEL_BUILD)/lna_model_tb.vvp +params=tests/cases/model_typical.params > $(MODEL_BUILD)/model_typical.log; \
+	  status=$$?; cat $(MODEL_BUILD)/model_typical.log; \
+	  test $$status -eq 0 && tail -n 1 $(MODEL_BUILD)/model_typical.log | grep -qx 'lna_model_tb: PASS'
+	for case in model_a3_positive model_missing_a3; do \
+	  if vvp -n $(MODEL_BUILD)/lna_model_tb.vvp +params=tests/cases/$$case.params > $(MODEL_BUILD)/$$case.log 2>&1; then \
+	    echo "$$case passed and must fail"; exit 1; \
+	  fi; \
+	  grep '^lna_model_tb: FAIL' $(MODEL_BUILD)/$$case.log || { echo "$$case failed without a FAIL line"; exit 1; }; \
+	done
+
+# datasheet figures from the last signoff run, the curves at tt and their plots
+.PHONY: corner-figures curves plots
+
+corner-figures:
+	$(PYTHON) runs/corner_figures.py
+
+curves: layout
+	$(PYTHON) runs/curves.py
+
+plots: layout
+	$(PYTHON) doc/plots.py
+
+# two tones through the wired schematic at tt and ss_cold, beside the model's intercept
+.PHONY: two-tone
+two-tone:
+	{ echo "# signoff sim runs/two_tone.toml two_tone --corner tt,ss_cold --schematic: schematic with estimated wire loads (cells/lna_wired.spice)"; \
+	  signoff sim runs/two_tone.toml two_tone --corner tt,ss_cold --schematic --samples 0 -j 2 --out build/two_tone_record; } > runs/two_tone.txt
