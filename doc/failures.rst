@@ -47,3 +47,6 @@ Substrate ties counted too generously
 
 Inner-net probes on the extracted core
    On the first run of the op bench with the extracted core, Q2's collector-emitter voltage read 1.92 V and the buffer's emitter 0 V. The deck reached lna_core through the top level (``xdut.xcore.xbody...``), and signoff renames inner-net probes to the flat netlist's names only for a cell instance at the deck's top level, so those nodes did not exist. The op and compression decks now place lna_core at their top level beside the transformer and the tank inductor. The noise bench's per-device shares name schematic devices, which the extraction renumbers, so they moved to ``benches/noise_shares.spice``, which runs on the schematic only.
+
+Model levels that could not show a failing IIP3
+   The model bench first fitted its cubic to -32, -26, -22, -19 and -17 dBm and stopped on any level compressed by 1 dB or more. A cubic whose IIP3 is below about -7.4 dBm compresses 1 dB before -17 dBm, so the bench could only pass or stop, never report a missed IIP3. The planted buffer fault showed it at ss_cold, where the gain at -19 dBm was 2.0 dB down and the run gave no value. The levels are now -36, -31, -27, -24 and -21 dBm, which measure down to an IIP3 near -11.4 dBm, and the same fault reads -9.47 dBm at ss_cold. The lower levels sit closer to the two-tone runs on the schematic at -30 dBm a tone (``runs/two_tone.txt``).

@@ -1,0 +1,355 @@
+import argparse
+import cmath
+import math
+import sys
+
+import numpy as np
+
+from measure.compression import (COMPRESSION_DB, fit_cubic, incident_amplitude, intercept_dbm,
+                                 power_gain_db)
+from measure.figures import MeasureError, finite_figures, parse_number, report, signoff_file
+from measure.noise_figure import default_temp, noise_figure_db, pick_row
+
+FREQ = 2.44e9
+LEVELS = 5
+LEVEL_COLUMNS = 9
+SETTLING_CONSTANTS = 5
+WINDOW_LIMIT_DB = 0.2
+LOAD_OHM = 50.0
+
+# the drive has left its first level once it moved by this share of its step
+DRIVE_TOLERANCE = 1e-3
+# the base may wander by this share of its peak deviation before the step
+PRESTEP_TOLERANCE = 0.01
+
+TESTBENCH = "lna_model_tb"
+TESTBENCH_FIGURES = ("gain_db", "gain_large_db", "iip3_dbm", "nf_db")
+
+
+def read_lines(path):
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = handle.read().splitlines()
+    except (OSError, UnicodeDecodeError) as err:
+        raise MeasureError(f"cannot read {path}: {err}") from None
+    return [(number, line.split()) for number, line in enumerate(lines, start=1)
+            if line.strip() and not line.lstrip().startswith("#")]
+
+
+# bias network step
+
+def read_step(path):
+    """Time, base voltage and source drive from wrdata with wr_vecnames and wr_singlescale."""
+    lines = read_lines(path)
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+
+    number, header = lines[0]
+    if len(header) != 3 or header[0].lower() != "time":
+        raise MeasureError(f"{path}:{number}: header {' '.join(header)!r} is not "
+                           "'time', the base voltage and the source drive")
+
+    rows = []
+    for number, fields in lines[1:]:
+        where = f"{path}:{number}"
+        if len(fields) != 3:
+            raise MeasureError(f"{where}: {len(fields)} values, 3 expected")
+        rows.append([parse_number(field, f"{where}: value") for field in fields])
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: {len(rows)} data row(s), at least 3 needed")
+
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: times are not strictly increasing")
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+def step_index(drive, path="input"):
+    """Last sample before the drive leaves its first level."""
+    change = drive[-1] - drive[0]
+    if change == 0:
+        raise MeasureError(f"{path}: the source drive does not step")
+    moved = np.nonzero(np.abs(drive - drive[0]) > DRIVE_TOLERANCE * abs(change))[0]
+    if moved[0] == 0:
+        raise MeasureError(f"{path}: the source drive steps at the first sample")
+    return int(moved[0]) - 1
+
+
+def bias_time_constant(time, base, drive, path="input"):
+    """Time from the peak of the base's deviation to its fall to 1/e of that peak."""
+    start = step_index(drive, path)
+    deviation = base - base[start]
+
+    peak_index = start + int(np.argmax(np.abs(deviation[start:])))
+    peak = deviation[peak_index]
+    if peak == 0:
+        raise MeasureError(f"{path}: the base does not move after the step")
+    if np.ptp(base[:start + 1]) > PRESTEP_TOLERANCE * abs(peak):
+        raise MeasureError(f"{path}: the base is not settled before the step "
+                           f"({np.ptp(base[:start + 1]):.3g} V peak to peak, "
+                           f"peak deviation {abs(peak):.3g} V)")
+
+    # the deviation scaled to fall from 1 at the peak
+    response = deviation[peak_index:] / peak
+    level = math.exp(-1)
+    below = np.nonzero(response <= level)[0]
+    if len(below) == 0:
+        raise MeasureError(
+            f"{path}: the base's deviation stays above 1/e of its peak for the whole run "
+            f"({(time[-1] - time[peak_index]) * 1e9:.4g} ns after the peak, "
+            f"last {response[-1]:.3f} of the peak)")
+
+    after = peak_index + int(below[0])
+    before = after - 1
+    fraction = (response[before - peak_index] - level) / (
+        response[before - peak_index] - response[after - peak_index])
+    crossing = time[before] + fraction * (time[after] - time[before])
+    return float(crossing - time[peak_index])
+
+
+def hold_ns(tau):
+    """Whole nanoseconds of at least five time constants."""
+    if not (math.isfinite(tau) and tau > 0):
+        raise MeasureError(f"bias time constant {tau:g} s is not positive")
+    return int(math.ceil(round(SETTLING_CONSTANTS * tau * 1e9, 6)))
+
+
+def measure_step(path):
+    tau = bias_time_constant(*read_step(path), path)
+    return finite_figures(path, {"bias_tau_ns": tau * 1e9, "hold_ns": hold_ns(tau)})
+
+
+# compression levels
+
+def read_levels(path):
+    """Input powers and the complex amplitudes of both windows.
+
+    Each row holds the power in dBm, then I and Q of the first and second window at the
+    fundamental and then at the second harmonic, where the amplitude is I - jQ.
+    """
+    pins = []
+    rows = []
+    for number, fields in read_lines(path):
+        where = f"{path}:{number}"
+        if len(fields) != LEVEL_COLUMNS:
+            raise MeasureError(f"{where}: {len(fields)} fields, {LEVEL_COLUMNS} expected "
+                               "(power, then I and Q of two windows at two harmonics)")
+        pin = parse_number(fields[0], f"{where}: input power")
+        if pins and pin <= pins[-1]:
+            raise MeasureError(f"{where}: input power {pin:g} dBm does not rise from "
+                               f"{pins[-1]:g} dBm")
+        values = [parse_number(text, f"{where}: amplitude") for text in fields[1:]]
+        pins.append(pin)
+        rows.append([complex(values[index], -values[index + 1]) for index in range(0, 8, 2)])
+
+    if not pins:
+        raise MeasureError(f"{path}: no compression levels")
+    if len(pins) != LEVELS:
+        raise MeasureError(f"{path}: {len(pins)} levels, the fit needs {LEVELS}")
+
+    amplitudes = np.array(rows)
+    for index, pin in enumerate(pins):
+        for column, what in ((0, "first"), (1, "second")):
+            if amplitudes[index, column] == 0:
+                raise MeasureError(f"{path}: no fundamental in the {what} window at {pin:g} dBm")
+    return np.array(pins), amplitudes[:, 0], amplitudes[:, 1], amplitudes[:, 2], amplitudes[:, 3]
+
+
+def fit_even(x, y):
+    """Least-squares a2 and a4 of y = (a2/2)*x^2 + (a4/2)*x^4."""
+    design = np.column_stack([x ** 2 / 2, x ** 4 / 2])
+    scale = np.max(np.abs(design), axis=0)
+    solution, _, rank, _ = np.linalg.lstsq(design / scale, y, rcond=None)
+    if rank < 2:
+        raise MeasureError("second-harmonic fit is singular")
+    a2, a4 = solution / scale
+    return float(a2), float(a4)
+
+
+def second_order(x, fundamental, harmonic):
+    """a2 from the second harmonic's amplitude at each level.
+
+    The sign is that of the harmonic's in-phase part once its phase is referred to twice
+    the fundamental's, so that a memoryless polynomial behind any delay or inversion keeps
+    a positive a1 and gets back its own a2. The x^4 term takes up the fourth order's share
+    of the harmonic and is dropped.
+    """
+    signed = []
+    for first, second in zip(fundamental, harmonic):
+        referred = second * cmath.exp(-2j * cmath.phase(first))
+        signed.append(math.copysign(abs(second), referred.real))
+    a2, _ = fit_even(x, np.array(signed))
+    return a2
+
+
+def fit_window(x, amplitude, what):
+    a1, a3 = fit_cubic(x, np.abs(amplitude))
+    return a1, a3, intercept_dbm(a1, a3, what)
+
+
+def fit_levels(path):
+    pin, first, second, first_harmonic, second_harmonic = read_levels(path)
+    x = incident_amplitude(pin)
+
+    # whole record, then each window
+    fundamental = (first + second) / 2
+    harmonic = (first_harmonic + second_harmonic) / 2
+    a1, a3, iip3 = fit_window(x, fundamental, f"{path}: whole record")
+
+    drop = power_gain_db(pin[0], np.abs(fundamental[0]), LOAD_OHM) - power_gain_db(
+        pin, np.abs(fundamental), LOAD_OHM)
+    if np.max(drop) >= COMPRESSION_DB:
+        level = pin[int(np.argmax(drop >= COMPRESSION_DB))]
+        raise MeasureError(f"{path}: the gain at {level:g} dBm is {np.max(drop):.3f} dB below "
+                           f"the lowest level's, past 1 dB compression")
+
+    _, _, iip3_first = fit_window(x, first, f"{path}: first window")
+    _, _, iip3_second = fit_window(x, second, f"{path}: second window")
+    window_error = abs(iip3_first - iip3_second)
+    if window_error > WINDOW_LIMIT_DB:
+        raise MeasureError(
+            f"{path}: the windows' IIP3s differ by {window_error:.3f} dB "
+            f"({iip3_first:.3f} and {iip3_second:.3f} dBm), more than {WINDOW_LIMIT_DB} dB, "
+            "so the bias has not settled")
+
+    figures = {
+        "a1": a1,
+        "a2": second_order(x, fundamental, harmonic),
+        "a3": a3,
+        "iip3_fit_dbm": iip3,
+        "iip3_window_error_db": window_error,
+    }
+    return finite_figures(path, figures)
+
+
+# small-signal reference
+
+def read_single(path, what):
+    """The value of a 'frequency value' table at 2.44 GHz."""
+    rows = []
+    for number, fields in read_lines(path):
+        where = f"{path}:{number}"
+        if len(fields) != 2:
+            raise MeasureError(f"{where}: expected 'frequency value', found {len(fields)} fields")
+        rows.append((parse_number(fields[0], f"{where}: frequency"),
+                     parse_number(fields[1], f"{where}: {what}")))
+    if not rows:
+        raise MeasureError(f"{path}: no {what}")
+    return pick_row(rows, FREQ, path)
+
+
+def format_value(value):
+    return np.format_float_positional(value, precision=6, unique=False, fractional=False,
+                                      trim="-")
+
+
+def write_params(path, corner, figures):
+    names = ("a1", "a2", "a3", "nf_db")
+    lines = [f"# lna model parameters at corner {corner}, written by benches/model.sh"]
+    lines += [f"{name} = {format_value(figures[name])}" for name in names]
+    try:
+        with open(path, "w", encoding="ascii") as handle:
+            handle.write("\n".join(lines) + "\n")
+    except OSError as err:
+        raise MeasureError(f"cannot write {path}: {err}") from None
+
+
+def measure_fit(levels, ac, noise, temp, corner, params):
+    if not corner or any(char.isspace() for char in corner):
+        raise MeasureError(f"corner name {corner!r} is empty or has spaces")
+    figures = fit_levels(levels)
+    figures["s21_db"] = read_single(ac, "S21 in dB")
+    figures["nf_db"] = noise_figure_db(noise, temp)
+    figures = finite_figures(levels, figures)
+    write_params(params, corner, figures)
+    return figures
+
+
+# model testbench
+
+def read_testbench(path):
+    try:
+        with open(path, encoding="ascii", errors="replace") as handle:
+            lines = [line.strip() for line in handle.read().splitlines()]
+    except OSError as err:
+        raise MeasureError(f"cannot read {path}: {err}") from None
+
+    failures = [line for line in lines if line.startswith(f"{TESTBENCH}: FAIL")]
+    if failures:
+        raise MeasureError(f"{path}: {failures[0]}")
+    lines = [line for line in lines if line]
+    if not lines or lines[-1] != f"{TESTBENCH}: PASS":
+        raise MeasureError(f"{path}: the last line is not '{TESTBENCH}: PASS'")
+
+    figures = {}
+    for line in lines:
+        name, equals, text = line.partition("=")
+        name = name.strip()
+        if not equals or name not in TESTBENCH_FIGURES:
+            continue
+        if name in figures:
+            raise MeasureError(f"{path}: {name} is printed twice")
+        figures[name] = parse_number(text.strip(), f"{path}: {name}")
+    missing = [name for name in TESTBENCH_FIGURES if name not in figures]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return figures
+
+
+def measure_testbench(log, ac):
+    model = read_testbench(log)
+    s21 = read_single(ac, "S21 in dB")
+    figures = {
+        "gain_model_db": model["gain_db"],
+        "nf_model_db": model["nf_db"],
+        "iip3_dbm": model["iip3_dbm"],
+        "s21_error_db": abs(model["gain_db"] - s21),
+    }
+    return finite_figures(log, figures)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="Bias time constant, cubic fit and parameter file of the amplifier's "
+                    "real-number model, and the model testbench's figures.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    step = commands.add_parser("step", help="time constant of the input bias network")
+    step.add_argument("--file", help="wrdata of time, base and drive "
+                                     "(default $SIGNOFF_DIR/bias_step.txt)")
+
+    fit = commands.add_parser("fit", help="a1, a2, a3, S21 and NF, and the parameter file")
+    fit.add_argument("--levels", help="I and Q table (default $SIGNOFF_DIR/model_levels.txt)")
+    fit.add_argument("--ac", help="S21 in dB at 2.44 GHz (default $SIGNOFF_DIR/model_ac.txt)")
+    fit.add_argument("--noise", help="input noise spectrum (default $SIGNOFF_DIR/noise_in.txt)")
+    fit.add_argument("--temp", type=float, help="circuit temperature in Celsius "
+                                                "(default $SIGNOFF_TEMP)")
+    fit.add_argument("--corner", required=True, help="corner named in the parameter file")
+    fit.add_argument("--params", help="parameter file to write "
+                                      "(default $SIGNOFF_DIR/lna_model.params)")
+
+    testbench = commands.add_parser("testbench", help="figures of the model testbench's log")
+    testbench.add_argument("--log", help="testbench output (default $SIGNOFF_DIR/lna_model_tb.log)")
+    testbench.add_argument("--ac", help="S21 in dB at 2.44 GHz (default $SIGNOFF_DIR/model_ac.txt)")
+
+    args = parser.parse_args(argv)
+
+    def compute():
+        if args.command == "step":
+            return measure_step(args.file or signoff_file("bias_step.txt"))
+        if args.command == "fit":
+            return measure_fit(
+                args.levels or signoff_file("model_levels.txt"),
+                args.ac or signoff_file("model_ac.txt"),
+                args.noise or signoff_file("noise_in.txt"),
+                args.temp if args.temp is not None else default_temp(),
+                args.corner,
+                args.params or signoff_file("lna_model.params"))
+        return measure_testbench(args.log or signoff_file("lna_model_tb.log"),
+                                 args.ac or signoff_file("model_ac.txt"))
+
+    return report("model_fit", compute)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
