@@ -37,6 +37,10 @@ SIMPLEX = [(1.0, 1.0), (1.2, 1.0), (1.0, 0.8)]
 L1_BOUNDS = (0.5, 2.0)
 N_BOUNDS = (0.25, 2.0)
 
+# with --free-cex the outside b-e capacitor joins the search, as a multiple of its area
+CEX_LINE = re.compile(r"(?m)^(xcex base emit cap_cmim w=)(\S+)u( l=)(\S+)u[ \t]*$")
+CEX_BOUNDS = (0.25, 4.0)
+
 # a hung simulation is ended and recorded as failed
 SIM_TIMEOUT = 900
 
@@ -56,7 +60,7 @@ POSTS = {
 FIGURE_LINE = re.compile(r"^(\w+) (\w+)(?: [^:]*)?: (.*)$")
 PARAM_LINE = r"(?m)^(\.param\s+{name}\s*=\s*)(\S+)\s*$"
 
-COLUMNS = ["k", "calc_l1_nh", "calc_n", "l1_nh", "n", "s11_db", "s21_db", "nf_db", "k2_over_n",
+COLUMNS = ["k", "calc_l1_nh", "calc_n", "l1_nh", "n", "cex_side_um", "s11_db", "s21_db", "nf_db", "k2_over_n",
            "loop_margin_db", "s11_met", "k2_over_n_met", "loop_met", "verdict", "evaluations"]
 
 
@@ -71,6 +75,8 @@ class Design:
     calc_n: float
     l1: float = math.nan
     n: float = math.nan
+    cex_scale: float = 1.0
+    cex_side: float = math.nan
     figures: dict = field(default_factory=dict)
     failures: list = field(default_factory=list)
     evaluations: int = 0
@@ -147,6 +153,20 @@ def replace_once(text, old, new, what):
     return text.replace(old, new)
 
 
+def set_cex(text, scale):
+    """The input stage with its square Cex scaled in area, and the new side in um."""
+    match = CEX_LINE.search(text)
+    if match is None or len(CEX_LINE.findall(text)) != 1:
+        raise SweepError("cells/input_stage.spice: expected one square xcex line")
+    width, length = float(match.group(2)), float(match.group(4))
+    if width != length:
+        raise SweepError(f"xcex is {width:g} by {length:g} um, not square")
+    if not scale > 0:
+        raise SweepError(f"Cex scale {scale:g} is not positive")
+    side = round(width * math.sqrt(scale), 2)
+    return CEX_LINE.sub(lambda m: f"{m.group(1)}{side:g}u{m.group(3)}{side:g}u", text), side
+
+
 def limit(limits, row, key):
     for spec in limits.get("spec", []):
         if spec.get("name") == row:
@@ -188,9 +208,20 @@ def from_source(text, source):
     return text.replace("$ROOT/cells/", f"{source}/cells/").replace("$ROOT/benches/", f"{source}/benches/")
 
 
-def write_run_files(folder, source, l1, n, k):
+def write_run_files(folder, source, l1, n, k, cex_scale=None):
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
+
+    # a scaled Cex needs the folder's own copy of the cells
+    if cex_scale is not None:
+        private = folder / "source"
+        if private.exists():
+            shutil.rmtree(private)
+        shutil.copytree(source / "cells", private / "cells")
+        shutil.copytree(source / "benches", private / "benches")
+        stage = private / "cells" / "input_stage.spice"
+        stage.write_text(set_cex(stage.read_text(), cex_scale)[0])
+        source = private
 
     transformer = folder / "tfd_transformer.spice"
     text = (source / "cells" / "tfd_transformer.spice").read_text()
@@ -248,8 +279,8 @@ def write_run_files(folder, source, l1, n, k):
     return path
 
 
-def simulate(folder, source, l1, n, k, bench):
-    config = write_run_files(folder, source, l1, n, k)
+def simulate(folder, source, l1, n, k, bench, cex_scale=None):
+    config = write_run_files(folder, source, l1, n, k, cex_scale)
     command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", CORNER, "--schematic",
                "--samples", "0", "--out", str((folder / f"out_{bench}").resolve().relative_to(ROOT))]
     try:
@@ -265,48 +296,60 @@ def simulate(folder, source, l1, n, k, bench):
 
 # search and final runs of one k
 
-def settle(k, source, evaluations, bounds=(L1_BOUNDS, N_BOUNDS)):
+def settle(k, source, evaluations, bounds=(L1_BOUNDS, N_BOUNDS), cex_bounds=None):
     calc_l1, calc_n = calculator_start(k)
     design = Design(k=k, calc_l1=calc_l1, calc_n=calc_n)
     folder = (ROOT / WORK / f"k{k:.1f}").resolve()
     history = []
     cache = {}
+    free_cex = cex_bounds is not None
 
     # a cell or bench that no longer has the expected shape stops the sweep here
-    write_run_files(folder, source, calc_l1, calc_n, k)
+    write_run_files(folder, source, calc_l1, calc_n, k, 1.0 if free_cex else None)
 
     def objective(x):
-        key = (round(float(x[0]), 9), round(float(x[1]), 9))
+        key = tuple(round(float(value), 9) for value in x)
         if key in cache:
             return cache[key]
         l1, n = key[0] * calc_l1, key[1] * calc_n
+        cex_scale = key[2] if free_cex else None
         try:
-            value = simulate(folder, source, l1, n, k, "sp")["s11_db"]
-            history.append((l1, n, f"{value:.4f}"))
+            value = simulate(folder, source, l1, n, k, "sp", cex_scale)["s11_db"]
+            history.append((l1, n, cex_scale, f"{value:.4f}"))
         except SweepError as error:
             value = PENALTY_DB
-            history.append((l1, n, f"failed: {error}"))
+            history.append((l1, n, cex_scale, f"failed: {error}"))
         cache[key] = value
         return value
 
-    result = minimize(objective, np.array(START), method="Nelder-Mead",
-                      bounds=list(bounds),
-                      options={"maxfev": evaluations, "initial_simplex": np.array(SIMPLEX),
+    start, simplex, limits = START, SIMPLEX, list(bounds)
+    if free_cex:
+        start = START + (1.0,)
+        simplex = [point + (1.0,) for point in SIMPLEX] + [START + (0.7,)]
+        limits.append(tuple(cex_bounds))
+    result = minimize(objective, np.array(start), method="Nelder-Mead",
+                      bounds=limits,
+                      options={"maxfev": evaluations, "initial_simplex": np.array(simplex),
                                "xatol": 1e-3, "fatol": 1e-3})
     design.evaluations = len(history)
     design.l1 = float(result.x[0]) * calc_l1
     design.n = float(result.x[1]) * calc_n
+    cex_scale = float(result.x[2]) if free_cex else None
+    if free_cex:
+        design.cex_scale = cex_scale
+    stage = (source / "cells" / "input_stage.spice").read_text()
+    design.cex_side = set_cex(stage, design.cex_scale)[1]
 
     with open(folder / "evaluations.csv", "w", newline="", encoding="ascii") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["l1_nh", "n", "s11_db"])
-        for l1, n, value in history:
-            writer.writerow([f"{l1 * 1e9:.4f}", f"{n:.4f}", value])
+        writer.writerow(["l1_nh", "n", "cex_scale", "s11_db"])
+        for l1, n, scale, value in history:
+            writer.writerow([f"{l1 * 1e9:.4f}", f"{n:.4f}", "" if scale is None else f"{scale:.4f}", value])
 
     # the settled point is simulated afresh on every bench
     for bench in FIGURES:
         try:
-            design.figures.update(simulate(folder, source, design.l1, design.n, k, bench))
+            design.figures.update(simulate(folder, source, design.l1, design.n, k, bench, cex_scale))
         except SweepError as error:
             design.failures.append(f"{bench}: {error}")
     return design
@@ -341,6 +384,7 @@ def write_csv(path, designs, s11_max, loop_min, command):
                 f"{design.calc_n:.4f}",
                 f"{design.l1 * 1e9:.4f}",
                 f"{design.n:.4f}",
+                f"{design.cex_side:g}",
                 number(figures.get("s11_db"), 3),
                 number(figures.get("s21_db"), 3),
                 number(figures.get("nf_db"), 3),
@@ -397,6 +441,10 @@ def main():
                         help="search bounds on L1, as multiples of the calculator's")
     parser.add_argument("--n-bounds", type=float, nargs=2, default=N_BOUNDS,
                         help="search bounds on n, as multiples of the calculator's")
+    parser.add_argument("--free-cex", action="store_true",
+                        help="search Cex's area too, within --cex-bounds of the drawn one")
+    parser.add_argument("--cex-bounds", type=float, nargs=2, default=CEX_BOUNDS,
+                        help="search bounds on Cex's area, as multiples of the drawn one")
     parser.add_argument("--output", type=Path, default=OUTPUT, help="table; the plot is made for the default only")
     args = parser.parse_args()
     if not 1 <= args.jobs <= 3:
@@ -421,7 +469,8 @@ def main():
     try:
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             designs = list(pool.map(
-                lambda k: settle(k, source, args.evaluations, (tuple(args.l1_bounds), tuple(args.n_bounds))),
+                lambda k: settle(k, source, args.evaluations, (tuple(args.l1_bounds), tuple(args.n_bounds)),
+                                 tuple(args.cex_bounds) if args.free_cex else None),
                 args.couplings))
     except SweepError as error:
         sys.exit(f"k sweep: {error}")
@@ -435,6 +484,10 @@ def main():
         command += " --l1-bounds " + " ".join(f"{bound:g}" for bound in args.l1_bounds)
     if tuple(args.n_bounds) != N_BOUNDS:
         command += " --n-bounds " + " ".join(f"{bound:g}" for bound in args.n_bounds)
+    if args.free_cex:
+        command += " --free-cex"
+        if tuple(args.cex_bounds) != CEX_BOUNDS:
+            command += " --cex-bounds " + " ".join(f"{bound:g}" for bound in args.cex_bounds)
     if args.output != OUTPUT:
         command += f" --output {args.output}"
     write_csv(ROOT / args.output, designs, limits["s11"], limits["loop"], command)

@@ -119,3 +119,26 @@ def test_limits_come_from_the_lock():
         k_sweep.limit(limits, "nf", "max")
     with pytest.raises(k_sweep.SweepError, match="has no min"):
         k_sweep.limit(limits, "s11", "min")
+
+
+def test_cex_is_scaled_in_area():
+    text = "* outside b-e capacitance\nxcex base emit cap_cmim w=20u l=20u\n"
+    scaled, side = k_sweep.set_cex(text, 4.0)
+    assert side == 40.0
+    assert "xcex base emit cap_cmim w=40u l=40u\n" in scaled
+    assert k_sweep.set_cex(text, 0.25)[1] == 10.0
+
+
+def test_the_current_input_stage_has_one_square_cex():
+    text = (ROOT / "cells" / "input_stage.spice").read_text()
+    assert k_sweep.set_cex(text, 1.0)[0] == text
+
+
+@pytest.mark.parametrize("text", [
+    "no capacitor here\n",
+    "xcex base emit cap_cmim w=20u l=10u\n",
+    "xcex base emit cap_cmim w=20u l=20u\nxcex base emit cap_cmim w=20u l=20u\n",
+])
+def test_a_missing_odd_or_repeated_cex_fails(text):
+    with pytest.raises(k_sweep.SweepError):
+        k_sweep.set_cex(text, 2.0)
