@@ -25,8 +25,8 @@ The architecture was reviewed against the specification by hand calculation befo
    * - R3
      - IIP3 at the first design point misses -8 dBm.
      - high
-     - Q1 at 12.4 mA with Rsense relieving the follower. The schematic compression sweep fits -4.5 dBm at tt and -5.1 dBm at its worst crossing (ff, 1.62 V, 85 C). The corner figure belongs to the model, which is not built yet.
-     - compression bench; the model rows are listed in ``signoff/pending``.
+     - Q1 at 12.4 mA with Rsense relieving the follower. The model's IIP3 is -2.02 dBm at tt and -4.66 dBm at ss_hot, its worst corner. The 13-level compression sweep, whose fit reaches the 1 dB point, gives -4.65 dBm at tt and -5.1 dBm at its worst crossing (ff, 1.62 V, 85 C).
+     - model bench at every corner (row iip3); ``runs/two_tone.txt`` (two tones on the schematic, -2.31 dBm at tt and -4.26 dBm at ss_cold at -30 dBm a tone).
    * - R4
      - The mirror's reference exceeds 1.4 V collector-emitter, and iref has no compliance at -40 C.
      - high
@@ -60,8 +60,8 @@ The architecture was reviewed against the specification by hand calculation befo
    * - R10
      - The compression fit depends on its window while the input bias settles.
      - medium
-     - Each level of the compression sweep is held 60 ns before its recorded window, and the fit is also taken from the preceding window.
-     - compression bench: iip3_window_error_db 0.002 dB at tt.
+     - Each level of the compression sweep is held 60 ns before its recorded window, and the fit is also taken from the preceding window. The model bench measures the bias time constant at each corner (11.7 to 16.3 ns) and holds each level for five of them before its recorded 20 ns, whose two halves are fitted apart.
+     - compression bench: iip3_window_error_db 0.0008 dB at tt. Model bench: iip3_window_error_db at most 0.0036 dB over the corners, and the bench fails above 0.2 dB (``tests/test_model_fit.py``).
    * - E1
      - With en low, Q3, Q6 and the helper see the whole supply across collector and emitter, 1.98 V against the 1.4 V limit.
      - high
@@ -70,8 +70,8 @@ The architecture was reviewed against the specification by hand calculation befo
    * - E2
      - Rb large enough for low noise gives a bias time constant longer than the 5 ns that the model's fit allowed.
      - medium
-     - Rb is kept at 1.7 kohm, whose share of F - 1 is 0.030 at tt. The bias time constant itself was not measured. The compression sweep holds each level 40 ns before two windows of 48 cycles and fits both. The model bench must hold each level for five bias time constants before its recorded 20 ns and fail when two windows disagree.
-     - compression bench: the row compression_window holds the two fits within 0.2 dB (0.002 dB at tt). The model bench is listed.
+     - Rb is kept at 1.7 kohm, whose share of F - 1 is 0.030 at tt. The bias time constant, measured by the model bench from a source step, is 14.1 ns at tt and 16.3 ns at ss_cold. The model bench holds each level for five of them (71 ns at tt) before its recorded 20 ns and fails when its two windows disagree.
+     - compression bench: the row compression_window holds the two fits within 0.2 dB (0.0008 dB at tt). Model bench: bias_tau_ns and hold_ns at every corner.
    * - D1
      - The headroom budget took VCE1 as Vcas - VBE2 + Ic*Rsense. The drop across Rsense subtracts, so with Vcas at 0.87 vcc Q1 had 0.37 V at ss_cold.
      - high
@@ -131,7 +131,7 @@ The architecture was reviewed against the specification by hand calculation befo
      - The model's gain comes from the schematic with estimated loads and is compared with the extracted S21.
      - high
      - ``make wire-loads`` regenerates the loads from the extracted core's capacitance on each net and records the gap that remains.
-     - ``runs/wire_load_gap.txt``. The model row itself is built in the next part.
+     - ``runs/wire_load_gap.txt``; model bench at every corner (row model_s21). The model's gain, from the fitted a1 on the wired schematic, lies 0.07 to 0.10 dB above the extracted core's S21.
    * - V9
      - The compression fit was not run at the crossings, where a gain mend spends IIP3.
      - medium
@@ -140,8 +140,8 @@ The architecture was reviewed against the specification by hand calculation befo
    * - V10
      - The planted cascode fault of the plan cuts Q2 off, and the model fit then crashes.
      - high
-     - The next part plants a slip that keeps the chain biased and moves IIP3.
-     - Not built yet; listed in ``signoff/pending``.
+     - The planted fault draws the output buffer's sink at half its width, which leaves Q6 near half its current with every stage biased. The model bench's first levels (-32 to -17 dBm) could only stop on such a circuit, past 1 dB compression, so they were lowered to -36 to -21 dBm (``doc/failures.rst``).
+     - ``tests/faults/buffer_sink_width.patch``, a [[fault]] that must fail the iip3 row: -9.47 dBm at ss_cold and -8.75 dBm at ss_hot, every corner in ``runs/fault_buffer_sink_width.csv``.
    * - V11
      - The beta-helper loop can't be broken once the core is extracted.
      - medium
@@ -155,5 +155,5 @@ The architecture was reviewed against the specification by hand calculation befo
    * - V13
      - The model testbench judges IIP3 from magnitudes only, so a3 of the wrong sign passes.
      - low
-     - The next part's testbench checks that the gain compresses at a large tone.
-     - Not built yet; listed in ``signoff/pending``.
+     - The model's testbench checks that the gain at a large tone lies below the small-tone gain.
+     - ``make model-test`` and ``tests/test_model.py``: the parameter file ``tests/cases/model_a3_positive.params`` fails with a large-tone gain 0.9 dB above the small-tone gain.

@@ -6,7 +6,7 @@ import klayout.lay as lay
 
 GDS = "build/gds/lna_core.gds"
 IMAGE = "doc/layout.png"
-WIDTH = 1400
+WIDTH = 1000
 
 # drawn layers only; the kit's implant, marker and via layers would hide the wiring
 SHOWN = [
@@ -17,9 +17,7 @@ SHOWN = [
 ]
 
 
-def main():
-    source = sys.argv[1] if len(sys.argv) > 1 else GDS
-    target = sys.argv[2] if len(sys.argv) > 2 else IMAGE
+def draw(source=GDS, target=IMAGE, width=WIDTH):
     if not os.path.exists(source):
         sys.exit(f"{source} is missing; run make layout first")
 
@@ -48,10 +46,15 @@ def main():
 
     # the image takes the cell's own aspect, with a small margin
     box = view.cellview(index).cell.dbbox().enlarged(4.0, 4.0)
-    height = int(WIDTH * box.height() / box.width())
+    height = int(width * box.height() / box.width())
     os.makedirs(os.path.dirname(target), exist_ok=True)
-    view.save_image_with_options(target, WIDTH, height, 0, 0, 0, box, False)
+    view.save_image_with_options(target, width, height, 0, 0, 0, box, False)
     print(f"wrote {target} ({os.path.getsize(target) // 1024} kB)")
 
 
-main()
+def main():
+    draw(sys.argv[1] if len(sys.argv) > 1 else GDS, sys.argv[2] if len(sys.argv) > 2 else IMAGE)
+
+
+if __name__ == "__main__":
+    main()
