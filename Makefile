@@ -72,8 +72,11 @@ export KLAYOUT_PATH
 
 .PHONY: layout layout-plot
 
+# the kit's pcell library writes its preprocessed modules under fixed names in the temporary
+# folder and deletes them after loading, so each klayout gets its own folder to avoid a race
+# between builds that run side by side (signoff's fault builds)
 layout:
-	klayout -zz -r layout/lna_core.py
+	folder=$$(mktemp -d) && TMPDIR=$$folder klayout -zz -r layout/lna_core.py; status=$$?; rm -rf $$folder; exit $$status
 
 layout-plot: layout
 	$(PYTHON) layout/plot_layout.py

@@ -50,3 +50,6 @@ Inner-net probes on the extracted core
 
 Model levels that could not show a failing IIP3
    The model bench first fitted its cubic to -32, -26, -22, -19 and -17 dBm and stopped on any level compressed by 1 dB or more. A cubic whose IIP3 is below about -7.4 dBm compresses 1 dB before -17 dBm, so the bench could only pass or stop, never report a missed IIP3. The planted buffer fault showed it at ss_cold, where the gain at -19 dBm was 2.0 dB down and the run gave no value. The levels are now -36, -31, -27, -24 and -21 dBm, which measure down to an IIP3 near -11.4 dBm, and the same fault reads -9.47 dBm at ss_cold. The lower levels sit closer to the two-tone runs on the schematic at -30 dBm a tone (``runs/two_tone.txt``).
+
+Layout builds racing in the temporary folder
+   One CI run failed a layout fault because its build stopped with "SG13_dev has no PCell npn13G2". The kit's pcell library writes each preprocessed module (for example bondpad_code_pre.py) under a fixed name in the temporary folder and deletes it after loading, and signoff builds the two layout faults side by side, so one build deleted the file that the other was loading. ``make layout`` now gives each klayout its own temporary folder. Four builds side by side failed once in 24 before the change and none in 40 after it.
