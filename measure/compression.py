@@ -98,17 +98,20 @@ def linear_levels(drop_db):
     return int(compressed[0]) if len(compressed) else len(drop_db)
 
 
-def fit_cubic(x, y):
-    """Least-squares a1 and a3 of y = a1*x + (3/4)*a3*x^3."""
-    design = np.column_stack([x, 0.75 * x ** 3])
-
-    # columns are normalized because x^3 is several decades below x at small signal
+def scaled_least_squares(design, y, what):
+    """Least-squares coefficients of the design's columns, one for each."""
+    # columns are normalized because a high power of x is several decades below x at small signal
     scale = np.max(np.abs(design), axis=0)
     solution, _, rank, _ = np.linalg.lstsq(design / scale, y, rcond=None)
-    if rank < 2:
-        raise MeasureError("cubic fit is singular")
-    a1, a3 = solution / scale
-    return float(a1), float(a3)
+    if rank < design.shape[1]:
+        raise MeasureError(f"{what} is singular")
+    return [float(value) for value in solution / scale]
+
+
+def fit_cubic(x, y):
+    """Least-squares a1 and a3 of y = a1*x + (3/4)*a3*x^3."""
+    a1, a3 = scaled_least_squares(np.column_stack([x, 0.75 * x ** 3]), y, "cubic fit")
+    return a1, a3
 
 
 def intercept_dbm(a1, a3, what="fit"):

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from measure.compression import (COMPRESSION_DB, fit_cubic, incident_amplitude, intercept_dbm,
-                                 power_gain_db)
+                                 power_gain_db, scaled_least_squares)
 from measure.figures import MeasureError, finite_figures, parse_number, report, signoff_file
 from measure.noise_figure import default_temp, noise_figure_db, pick_row
 
@@ -157,13 +157,8 @@ def read_levels(path):
 
 def fit_even(x, y):
     """Least-squares a2 and a4 of y = (a2/2)*x^2 + (a4/2)*x^4."""
-    design = np.column_stack([x ** 2 / 2, x ** 4 / 2])
-    scale = np.max(np.abs(design), axis=0)
-    solution, _, rank, _ = np.linalg.lstsq(design / scale, y, rcond=None)
-    if rank < 2:
-        raise MeasureError("second-harmonic fit is singular")
-    a2, a4 = solution / scale
-    return float(a2), float(a4)
+    a2, a4 = scaled_least_squares(np.column_stack([x ** 2 / 2, x ** 4 / 2]), y, "second-harmonic fit")
+    return a2, a4
 
 
 def second_order(x, fundamental, harmonic):
