@@ -70,13 +70,17 @@ k-sweep:
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: layout layout-plot
+.PHONY: layout layout-plot routes
 
 # the kit's pcell library writes its preprocessed modules under fixed names in the temporary
 # folder and deletes them after loading, so each klayout gets its own folder to avoid a race
 # between builds that run side by side (signoff's fault builds)
 layout:
 	folder=$$(mktemp -d) && TMPDIR=$$folder klayout -zz -r layout/lna_core.py; status=$$?; rm -rf $$folder; exit $$status
+
+# the rf routes' series inductance and resistance, drawn by the layout build, kept in cells/
+routes: layout
+	cp build/routes/lna_core_routes.spice cells/lna_core_routes.spice
 
 layout-plot: layout
 	$(PYTHON) layout/plot_layout.py
@@ -115,3 +119,24 @@ plots: layout
 two-tone:
 	{ echo "# signoff sim runs/two_tone.toml two_tone --corner tt,ss_cold --schematic: schematic with estimated wire loads (cells/lna_wired.spice)"; \
 	  signoff sim runs/two_tone.toml two_tone --corner tt,ss_cold --schematic --samples 0 -j 2 --out build/two_tone_record; } > runs/two_tone.txt
+
+# the match re-centred with the routes in place, from the present design, on the worst S11 over
+# the configuration's corners
+.PHONY: recentre
+recentre:
+	$(PYTHON) runs/k_sweep.py --jobs 1 --couplings 0.4 --start 0.574 0.80 --l1-bounds 0.85 1.15 \
+	  --n-bounds 0.85 1.15 --evaluations 30 --corners tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_bcs_cold \
+	  --output runs/k_sweep_routes_k04.csv
+
+# the whole-circuit transient on the extracted core at slow transistors with fast passives, hot,
+# a crossing that the configuration does not keep
+.PHONY: tran-crossing
+tran-crossing: layout
+	{ echo "# signoff sim runs/tran_crossing.toml tran --corner ss_bcs_hot: extracted core"; \
+	  start=$$(date +%s); signoff sim runs/tran_crossing.toml tran --corner ss_bcs_hot --samples 0 \
+	    --out build/tran_crossing; status=$$?; \
+	  echo "# elapsed $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status; } > runs/tran_ss_bcs_hot.txt
+
+# rows before and after the routes, from the two recorded signoff runs
+runs/route_inductance.txt: runs/signoff_extracted_before_routes.csv runs/signoff_extracted.csv cells/lna_core_routes.spice
+	$(PYTHON) runs/route_inductance.py

@@ -5,14 +5,16 @@ bench_fail() {
     exit 1
 }
 
-# corner header, the wired schematic and the configured core, each as an include file
+# corner header, then the top level composed on the wired schematic and on the configured
+# core, each as one include file with its instance lines at the deck's top level
 write_includes() {
     cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" .
     { cat "$SIGNOFF_HEADER"; echo ".option reltol=1e-4"; } > corner.spice
-    { for file in cells/lna_core_wired.spice cells/tfd_transformer.spice cells/tank_inductor.spice benches/supplies.spice; do
+    local parts="cells/lna_core_routes.spice cells/tfd_transformer.spice cells/tank_inductor.spice benches/supplies.spice"
+    { for file in cells/lna_core_wired.spice $parts cells/lna_top_wired.spice; do
           echo ".include $root/$file"; done; } > wired.spice
     { echo ".include $SIGNOFF_NETLIST"
-      for file in cells/tfd_transformer.spice cells/tank_inductor.spice benches/supplies.spice; do
+      for file in $parts cells/lna_top.spice; do
           echo ".include $root/$file"; done; } > netlist.spice
 }
 

@@ -12,11 +12,6 @@ vsrc src 0 dc 0 sin(0 {emf} {freq})
 rsource src rf_in 50
 rload rf_out 0 50
 
-* the core at the top level, so that its inner nets keep one name drawn or not
-xcore rf_in rf_out vcc 0 iref en emit fb tank vsw lna_core_wired
-xtransformer emit fb 0 tfd_transformer
-xltank tank vsw tank_inductor
-
 bout_i out_i 0 v = v(rf_out)*cos(2*pi*freq*time)
 bout_q out_q 0 v = v(rf_out)*sin(2*pi*freq*time)
 
@@ -25,7 +20,7 @@ bout_q out_q 0 v = v(rf_out)*sin(2*pi*freq*time)
 .control
 set num_threads=1
 option method=gear
-save out_i out_q v(xcore.xbody.xbuffer.e6) v(tank)
+save out_i out_q v(xcore.xbody.xbuffer.e6) v(core_tank)
 echo "# pin_dbm vout_peak_v vout_peak_early_v" > compression.txt
 let t_stop = 80e-9
 let t_mid = t_stop - 48/2.44e9
@@ -44,7 +39,7 @@ foreach pin -40 -30 -25 -20 -18 -16 -15 -14 -13 -12 -11 -10 -8
   echo "$pin $&late $&early" >> compression.txt
   if $pin = -18
     meas tran q6_emitter_min_v min v(xcore.xbody.xbuffer.e6) from=$&t_mid to=$&t_stop
-    meas tran tank_swing_v pp v(tank) from=$&t_mid to=$&t_stop
+    meas tran tank_swing_v pp v(core_tank) from=$&t_mid to=$&t_stop
   end
 end
 .endc

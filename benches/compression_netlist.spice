@@ -10,10 +10,6 @@ vsrc src 0 dc 0 ac 1
 rsource src rf_in 50
 rload rf_out 0 50
 
-xcore rf_in rf_out vcc 0 iref en emit fb tank vsw lna_core
-xtransformer emit fb 0 tfd_transformer
-xltank tank vsw tank_inductor
-
 .control
 set num_threads=1
 ac lin 1 2.44g 2.44g

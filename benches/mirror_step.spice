@@ -15,7 +15,7 @@ vsrc src 0 dc 0
 rsource src rf_in 50
 rload rf_out 0 50
 
-xdut rf_in rf_out vcc 0 iref en lna
+.include $ROOT/cells/lna_top.spice
 
 bsupply supply_ma 0 v = -1e3*i(vvcc)
 
@@ -24,6 +24,9 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 option method=gear
+* the default sparse solver can stall for the whole time-out on the en-low point of the
+* extracted core, with every hbt at zero current; klu does not
+option klu
 save supply_ma step_drive v(iref)
 tran 0.2n 1u 0 0.2n
 wrdata mirror_step.txt supply_ma v(step_drive) v(iref)

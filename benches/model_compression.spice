@@ -13,10 +13,6 @@ vsrc src 0 dc 0 sin(0 {emf} {freq})
 rsource src rf_in 50
 rload rf_out 0 50
 
-xcore rf_in rf_out vcc 0 iref en emit fb tank vsw lna_core_wired
-xtransformer emit fb 0 tfd_transformer
-xltank tank vsw tank_inductor
-
 * quadrature products at the fundamental and the second harmonic
 bout_i1 out_i1 0 v = v(rf_out)*cos(2*pi*freq*time)
 bout_q1 out_q1 0 v = v(rf_out)*sin(2*pi*freq*time)

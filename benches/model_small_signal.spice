@@ -11,15 +11,8 @@ vsrc src 0 dc 0 ac 1
 rsource src rf_in 50
 rload rf_out 0 50 noisy=0
 
-xcore rf_in rf_out vcc 0 iref en emit fb tank vsw lna_core
-xtransformer emit fb 0 tfd_transformer
-xltank tank vsw tank_inductor
-
-* the extracted core's op is singular at ff_hot and gmin stepping then takes half a
-* minute for each analysis; 1 Tohm at every node, the size of gmin, holds it
 .control
 set num_threads=1
-option rshunt=1e12
 ac lin 1 2.44g 2.44g
 * s21 between 50 ohm ports is 2*v(rf_out) over the 1 V emf
 let s21_db = db(2*v(rf_out))

@@ -11,10 +11,6 @@ vsrc src 0 dc 0 pwl(0 0 5n 0 5.2n 10m)
 rsource src rf_in 50
 rload rf_out 0 50
 
-xcore rf_in rf_out vcc 0 iref en emit fb tank vsw lna_core_wired
-xtransformer emit fb 0 tfd_transformer
-xltank tank vsw tank_inductor
-
 .control
 set num_threads=1
 set wr_vecnames

@@ -11,7 +11,7 @@ vsrc src 0 dc 0 ac 1
 rsource src rf_in 50
 rload rf_out 0 50 noisy=0
 
-xdut rf_in rf_out vcc 0 iref en lna
+.include $ROOT/cells/lna_top.spice
 
 .control
 set num_threads=1

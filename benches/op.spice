@@ -1,8 +1,6 @@
 ennead-front bias, with en low and then high, from the settled ends of one transient
 
-.include $ROOT/cells/lna_core.spice
-.include $ROOT/cells/tfd_transformer.spice
-.include $ROOT/cells/tank_inductor.spice
+.include $ROOT/cells/lna.spice
 .include $ROOT/benches/supplies.spice
 
 * en low for 1 us, then a 1 ns edge
@@ -13,29 +11,26 @@ vsrc src 0 dc 0
 rsource src rf_in 50
 rload rf_out 0 50
 
-* the core at the top level, so that its inner nets keep one name drawn or not
-xcore rf_in rf_out vcc 0 iref en emit fb tank vsw lna_core
-xtransformer emit fb 0 tfd_transformer
-xltank tank vsw tank_inductor
+.include $ROOT/cells/lna_top.spice
 
 * c-e voltage of every npn13G2, by its collector and emitter nets
-bq1 vce_q1 0 v = v(xcore.sense) - v(emit)
-bq2 vce_q2 0 v = v(tank) - v(xcore.xbody.xinput.e2)
-bq3 vce_q3 0 v = v(vsw) - v(xcore.xbody.xfollower.e3)
+bq1 vce_q1 0 v = v(xcore.sense) - v(core_emit)
+bq2 vce_q2 0 v = v(core_tank) - v(xcore.xbody.xinput.e2)
+bq3 vce_q3 0 v = v(core_vsw) - v(xcore.xbody.xfollower.e3)
 bqd vce_qd 0 v = v(xcore.xbody.xfollower.d3)
-bq6 vce_q6 0 v = v(vsw) - v(xcore.xbody.xbuffer.e6)
+bq6 vce_q6 0 v = v(core_vsw) - v(xcore.xbody.xbuffer.e6)
 bqr vce_qr 0 v = v(xcore.xbody.xmirror.cref) - v(xcore.xbody.xmirror.eref)
-bqh vce_qh 0 v = v(vsw) - v(xcore.xbody.xmirror.bb)
+bqh vce_qh 0 v = v(core_vsw) - v(xcore.xbody.xmirror.bb)
 bsupply supply_ma 0 v = -1e3*i(vvcc)
 bvmax vce_all 0 v = max(max(max(v(vce_q1), v(vce_q2)), max(v(vce_q3), v(vce_qd))), max(max(v(vce_q6), v(vce_qr)), v(vce_qh)))
 
 .control
 set num_threads=1
 option method=gear
-* with en low, sense and q2's emitter are held only by junction leakage and the op
-* can fail to converge; 1 Tohm to ground at every node, the size of gmin, holds them
-option rshunt=1e12
-save supply_ma vce_all vce_q1 vce_q2 vce_q3 vce_qd vce_q6 vce_qr vce_qh i(vvcc) v(iref) v(vsw) v(xcore.base) v(xcore.vcas) v(xcore.xbody.xbuffer.e6) v(xcore.xbody.xfollower.e3) l.xtransformer.lprimary#branch
+* the default sparse solver can stall for the whole time-out on the en-low point of the
+* extracted core, with every hbt at zero current; klu does not
+option klu
+save supply_ma vce_all vce_q1 vce_q2 vce_q3 vce_qd vce_q6 vce_qr vce_qh i(vvcc) v(iref) v(core_vsw) v(xcore.base) v(xcore.vcas) v(xcore.xbody.xbuffer.e6) v(xcore.xbody.xfollower.e3) l.xtransformer.lprimary#branch
 tran 1n 3u
 meas tran vce_off_v max vce_all from=0.8u to=1u
 meas tran vce_on_v max vce_all from=2.8u to=3u
@@ -54,7 +49,7 @@ meas tran q1_emitter_a avg l.xtransformer.lprimary#branch from=2.9u to=3u
 let q1 = 1e3*q1_emitter_a
 echo q1_ma = $&q1
 meas tran iref_pin_v avg v(iref) from=2.9u to=3u
-meas tran vsw_v avg v(vsw) from=2.9u to=3u
+meas tran vsw_v avg v(core_vsw) from=2.9u to=3u
 meas tran q6_emitter_v avg v(xcore.xbody.xbuffer.e6) from=2.9u to=3u
 meas tran q3_emitter_v avg v(xcore.xbody.xfollower.e3) from=2.9u to=3u
 .endc

@@ -9,7 +9,7 @@ ren en_drive en 1k
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
 
-xdut rf_in rf_out vcc 0 iref en lna
+.include $ROOT/cells/lna_top.spice
 
 .control
 set num_threads=1

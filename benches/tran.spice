@@ -13,13 +13,13 @@ vsrc src 0 dc 0 sin(0 20m {freq})
 rsource src rf_in 50
 rload rf_out 0 50
 
-xdut rf_in rf_out vcc 0 iref en lna
+.include $ROOT/cells/lna_top.spice
 
 * quadrature products for the fundamental
 bsupply supply_ma 0 v = -1e3*i(vvcc)
 bpower power 0 v = -1e3*i(vvcc)*v(vcc)
 
-bq1 vce_q1 0 v = v(xdut.xcore.sense) - v(xdut.emit)
+bq1 vce_q1 0 v = v(xcore.sense) - v(core_emit)
 
 * supply current through a 2 ns low-pass, so the tone's ripple does not cross the settling level
 bfilter 0 supply_lp i = -1e3*i(vvcc)
@@ -31,9 +31,9 @@ bout_q out_q 0 v = v(rf_out)*sin(2*pi*freq*time)
 .control
 set num_threads=1
 option method=gear
-* with en low, sense and q2's emitter are held only by junction leakage and the op
-* can fail to converge; 1 Tohm to ground at every node, the size of gmin, holds them
-option rshunt=1e12
+* the default sparse solver can stall for the whole time-out on the en-low point of the
+* extracted core, with every hbt at zero current; klu does not
+option klu
 save vce_q1 v(iref) supply_ma supply_lp power out_i out_q v(rf_out)
 tran 10p 300n 0 10p
 

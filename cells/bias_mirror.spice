@@ -1,4 +1,4 @@
-.subckt bias_mirror iref en vcc vsw base gnd
+.subckt bias_mirror iref en vcc vsw base enb gnd
 
 * enable inverter
 xinvp enb en vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -1,4 +1,4 @@
-.subckt input_stage rf_in base emit sense vcas tank gnd
+.subckt input_stage rf_in base emit sense vcas tank enb gnd
 
 * dc block, part of the reactance that the feedback cancels
 * two 80 x 40 um plates, since one mim device may not exceed 5625 um2 (MIM.g)
@@ -39,6 +39,10 @@ xcex base emit cap_cmim w=20u l=20u
 
 * rsense lifts the sensed voltage to (rsense + 1/gm2)*ic
 xrsense e2 sense gnd rsil w=10u l=16.7u
+
+* with en low, sense and q2's emitter have no other dc path than junction leakage,
+* which stalls the solver; the pull-down holds them at ground
+xsense_off sense enb gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * cascode
 xq2_1 tank vcas e2 gnd npn13G2 Nx=10

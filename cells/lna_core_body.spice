@@ -8,9 +8,9 @@
 * inner nets that carry estimated wire loads are ports, so that the schematic-only
 * wrapper can reach them while the drawn core stays free of ideal elements
 .subckt lna_core_body rf_in rf_out vcc gnd iref en emit fb tank vsw base sense vcas
-xinput rf_in base emit sense vcas tank gnd input_stage
+xinput rf_in base emit sense vcas tank enb gnd input_stage
 xcascode vsw vcas gnd cascode_bias
-xmirror iref en vcc vsw base gnd bias_mirror
+xmirror iref en vcc vsw base enb gnd bias_mirror
 xfollower sense fb vsw gnd feedback_follower
 xbuffer tank rf_out vsw gnd output_buffer
 xtank tank vsw gnd tank_load

@@ -1,10 +1,9 @@
 .include lna_core_wired.spice
+.include lna_core_routes.spice
 .include tfd_transformer.spice
 .include tank_inductor.spice
 
 * schematic only: the top level with the core's estimated wire loads
 .subckt lna_wired rf_in rf_out vcc gnd iref en
-xcore rf_in rf_out vcc gnd iref en emit fb tank vsw lna_core_wired
-xtransformer emit fb gnd tfd_transformer
-xltank tank vsw tank_inductor
+.include lna_top_wired.spice
 .ends lna_wired

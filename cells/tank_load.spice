@@ -1,7 +1,9 @@
 .subckt tank_load tank vsw gnd
 
-* rload in rsil, its +3100 ppm/K offsets gm's fall when hot; long enough for 1.5 dB
-* over the gain limit with rsil 14% low at bcs against slow transistors
+* rload in rsil, its +3100 ppm/K offsets gm's fall when hot
 xrload vsw tank gnd rsil w=6u l=58.8u
-xctank tank vsw cap_cmim w=42u l=42u
+
+* resonates the 2.5 nH winding with q2, q6 and the wiring at 2.44 GHz, centred on the
+* lowest gain corner (slow transistors, fast passives, cold)
+xctank tank vsw cap_cmim w=32u l=32u
 .ends tank_load

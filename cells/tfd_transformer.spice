@@ -1,9 +1,11 @@
 .subckt tfd_transformer emit fb gnd
 
-* lumped, each winding q = 10 at 2.44 GHz from a fixed series loss
-* l1 re-centred on the real-part match after rload grew, s11 at ss_hot the worst
-.param lprimary=0.58n
-.param turns=0.80
+* lumped, each winding q = 10 at 2.44 GHz from a fixed series loss; l1 is the winding alone,
+* the emitter route being in lna_core_routes
+* l1 and n halfway from the design before the routes to the search's least worst-corner s11
+* (0.626 nH, 0.768), which would cost 0.4 dB of s21 at ss_bcs_cold
+.param lprimary=0.60n
+.param turns=0.785
 .param coupling=0.4
 .param lsecondary={lprimary*turns*turns/(coupling*coupling)}
 lprimary emit p1 {lprimary}

@@ -7,6 +7,11 @@ import pya
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build/gds/lna_core.gds")
 
+sys.path.insert(0, ROOT)
+from layout import routes  # noqa: E402
+
+ROUTES_OUTPUT = os.path.join(ROOT, routes.OUTPUT)
+
 
 # sizes read from the schematic
 
@@ -107,6 +112,7 @@ class Canvas:
         self.top = self.layout.create_cell("lna_core")
         self.cells = {}
         self.nets = {}
+        self.segments = {}
 
     def layer(self, name, purpose=None):
         number, datatype = LAYERS[name]
@@ -122,6 +128,16 @@ class Canvas:
 
     def box(self, layer, box, net=None):
         return self.rect(layer, box.x1, box.y1, box.x2, box.y2, net)
+
+    def route(self, net, box, layer, fed="end", centre=False, axis=None):
+        # a rectangle that carries the rf current of a pin's route, which must lie on drawn metal of its net
+        drawn = self.nets.get((layer, net), pya.Region())
+        piece = pya.Region(pya.Box(um(box.x1), um(box.y1), um(box.x2), um(box.y2)))
+        if not (piece - drawn).is_empty():
+            raise RuntimeError(f"route {net}: {box} is not drawn on {layer}")
+        segment = routes.segment_from_box(layer, box.x1, box.y1, box.x2, box.y2, fed, centre, axis)
+        self.segments.setdefault(net, []).append(segment)
+        return box
 
     def pcell(self, name, params):
         key = (name, tuple(sorted(params.items())))
@@ -283,9 +299,17 @@ def q1_row(canvas):
     split = ROW_X + REFERENCE * ROW_PITCH
     emit_left = canvas.rect("Metal3", sense.x1, 119.4, split - 3.8, 137.2, "emit")
     emit_right = canvas.rect("Metal3", split + 3.8, 119.4, sense.x2, 137.2, "emit")
-    bridge = canvas.rect("Metal4", split - 13.0, 119.4, split + 13.0, 137.2, "emit")
-    canvas.via("emit", Box(bridge.x1, 119.4, emit_left.x2, 137.2), "Metal3", "Metal4")
-    canvas.via("emit", Box(emit_right.x1, 119.4, bridge.x2, 137.2), "Metal3", "Metal4")
+
+    # emit strap: the bus stacked up to TopMetal2 along its whole length, stepping over
+    # the reference's emitter on Metal4, with the pin at the strap's centre
+    strap = Box(emit_left.x1, 119.4, emit_right.x2, 137.2)
+    for level in ("Metal4", "Metal5", "TopMetal1", "TopMetal2"):
+        canvas.box(level, strap, "emit")
+    for bus in (emit_left, emit_right):
+        canvas.via("emit", bus, "Metal3", "Metal4")
+    canvas.via("emit", strap, "Metal4", "TopMetal2")
+    canvas.route("emit", strap, "TopMetal2", fed="along", centre=True)
+    canvas.label("TopMetal2", Box(strap.cx - 5.0, strap.y1, strap.cx + 5.0, strap.y2), "emit")
 
     for index in range(first, last + 1):
         collector, base_strip, emitter = terminals[index]
@@ -333,7 +357,28 @@ def q1_row(canvas):
         canvas.rect("Metal1", base_strip.x1, 101.0, base_strip.x2, base_strip.y1 + 1.0, "gnd")
         drop = canvas.rect("Metal2", emitter.x1, 101.6, emitter.x2, emitter.y1 + 1.0, "gnd")
         canvas.via("gnd", Box(drop.x1, 101.6, drop.x2, 102.9), "Metal1", "Metal2")
-    return terminals, sense, base
+    return terminals, sense, base, strap
+
+
+# sense pull-down beside the row's left end, between the enb spine and the collector bus
+
+def sense_pull_down(canvas, sense):
+    switch = canvas.place("nmosHV", mos_params("input_stage.spice", "xsense_off"), 97.5, 145.5)
+    source, drain = mos_strips(switch)
+    gate = switch.boxes("GatPoly")[0]
+
+    pad = canvas.rect("Metal1", drain.cx - 0.155, drain.y1, drain.cx + 0.155, drain.y2, "sense")
+    canvas.via("sense", pad, "Metal1", "Metal2")
+    canvas.rect("Metal2", drain.cx - 0.2, drain.y1, sense.x1 + 0.5, drain.y2, "sense")
+    canvas.rect("Metal1", source.x1, source.y1, source.x2, 151.6, "gnd")
+
+    # gate contact below the device, over to the spine
+    canvas.rect("GatPoly", gate.x1, 144.4, gate.x2, gate.y1 + 0.1)
+    canvas.rect("Cont", gate.cx - 0.08, 144.6, gate.cx + 0.08, 144.76)
+    canvas.rect("ThickGateOx", gate.x1 - 0.62, 144.2, gate.x2 + 0.62, gate.y1 + 0.2)
+    canvas.rect("Metal1", ENB_SPINE[0], 144.55, gate.cx + 0.13, 144.81, "enb")
+    tap = canvas.rect("Metal1", ENB_SPINE[0], 144.2, ENB_SPINE[1], 145.2, "enb")
+    canvas.via("enb", tap, "Metal1", "Metal2")
 
 
 # Rsense above the row, Q2 above it
@@ -455,17 +500,18 @@ def cmim(canvas, x, y, w, l):
     return cap_plates(device)
 
 
-# input capacitors, Cex and the emit pin on the left
+# input capacitors and Cex on the left
 
-def input_side(canvas, base_bus):
+def input_side(canvas, base_bus, strap):
     plates = [cmim(canvas, 10.0, y, 80, 40) for y in (10.0, 55.0)]
     for top, bottom in plates:
         canvas.box("TopMetal1", top, "rf_in")
         canvas.box("Metal5", bottom, "base")
-    canvas.rect("TopMetal2", 40.0, 20.0, 60.0, 85.0, "rf_in")
+    lead = canvas.rect("TopMetal2", 40.0, 20.0, 60.0, 85.0, "rf_in")
     for top, _ in plates:
         canvas.via("rf_in", Box(40.0, max(top.y1, 20.0) + 1.0, 60.0, min(top.y2, 85.0) - 1.0), "TopMetal1", "TopMetal2")
-    canvas.label("TopMetal2", Box(40.0, 40.0, 60.0, 60.0), "rf_in")
+    canvas.route("rf_in", lead, "TopMetal2", fed="along", centre=True)
+    canvas.label("TopMetal2", Box(lead.x1, lead.cy - 10.0, lead.x2, lead.cy + 10.0), "rf_in")
 
     # base from the bottom plates, up the side and along Metal4 to the bus
     canvas.rect("Metal5", 89.0, plates[0][1].y1, 92.5, plates[1][1].y2, "base")
@@ -485,7 +531,7 @@ def input_side(canvas, base_bus):
                  Box(high.cx - 2.0, high.y1 - 0.2, high.cx + 2.0, high.y1 + 3.2))
     canvas.rect("TopMetal2", 58.0, high.y1 - 0.2, high.cx + 2.0, high.y1 + 3.2, "rf_in")
 
-    # Cex between base and emit, under the emit pin
+    # Cex between base and emit, joined to the end of the emit strap
     top, bottom = cmim(canvas, 70.0, 97.0, 20, 20)
     canvas.box("TopMetal1", top, "base")
     canvas.box("Metal5", bottom, "emit")
@@ -494,9 +540,7 @@ def input_side(canvas, base_bus):
     canvas.stack("base", Box(91.5, 98.0, 95.5, 104.0), "Metal5", "TopMetal2", Box(91.5, 98.0, 96.5, 104.0))
     canvas.rect("Metal5", 72.0, bottom.y2 - 1.0, 88.0, 124.0, "emit")
     canvas.stack("emit", Box(72.0, 118.2, 88.0, 124.0), "Metal5", "TopMetal2")
-    canvas.rect("TopMetal2", 0.0, 120.0, 112.0, 136.0, "emit")
-    canvas.stack("emit", Box(104.5, 120.0, 112.0, 136.0), "Metal3", "TopMetal2")
-    canvas.label("TopMetal2", Box(0.0, 122.0, 6.0, 134.0), "emit")
+    canvas.rect("TopMetal2", 72.0, strap.y1, strap.x1 + 1.0, strap.y2, "emit")
 
 
 # feedback follower between the left capacitors and Q2
@@ -508,8 +552,9 @@ def follower(canvas):
         canvas.box("Metal5", bottom, "fb")
     canvas.rect("Metal5", 2.0, 165.0, 10.0, 240.0, "fb")
     canvas.stack("fb", Box(2.0, 165.0, 8.0, 240.0), "Metal5", "TopMetal2")
-    canvas.rect("TopMetal2", 0.0, 165.0, 8.0, 240.0, "fb")
-    canvas.label("TopMetal2", Box(0.0, 195.0, 6.0, 210.0), "fb")
+    lead = canvas.rect("TopMetal2", 0.0, 165.0, 8.0, 240.0, "fb")
+    canvas.route("fb", lead, "TopMetal2", fed="along", centre=True)
+    canvas.label("TopMetal2", Box(0.0, lead.cy - 7.5, 6.0, lead.cy + 7.5), "fb")
     canvas.rect("TopMetal1", 84.0, 172.0, 97.0, 215.0, "e3")
     canvas.stack("e3", Box(92.0, 175.0, 96.0, 177.5), "Metal3", "TopMetal1", Box(91.0, 172.0, 97.0, 180.0))
 
@@ -715,18 +760,29 @@ def mirror(canvas, reference):
 # tank, output buffer and the supply capacitors on the right
 
 def tank_side(canvas, tank_run):
-    top, bottom = cmim(canvas, 305.0, 238.0, 42, 42)
+    tank_cap = spice_sizes("tank_load.spice")["xctank"]
+    top, bottom = cmim(canvas, 305.0, 238.0, tank_cap["w"].removesuffix("u"), tank_cap["l"].removesuffix("u"))
     canvas.box("TopMetal1", top, "tank")
     canvas.box("Metal5", bottom, "vsw")
-    canvas.rect("Metal5", bottom.x2 - 1.0, 240.0, 353.5, 276.0, "vsw")
+    tab = canvas.rect("Metal5", bottom.x2 - 1.0, 240.0, 353.5, 276.0, "vsw")
     canvas.via("vsw", Box(349.5, 240.0, 353.5, 276.0), "Metal5", "TopMetal1")
     buffer_top, buffer_bottom = cmim(canvas, 302.0, 192.0, 36, 36)
     canvas.box("TopMetal1", buffer_top, "tank")
     canvas.box("Metal5", buffer_bottom, "b6")
     canvas.rect("TopMetal1", 315.0, 183.2, 325.0, 240.0, "tank")
-    canvas.stack("tank", Box(315.0, tank_run.y1, 325.0, tank_run.y2), "Metal3", "TopMetal2")
-    tank = canvas.rect("TopMetal2", 315.0, tank_run.y1, 440.0, tank_run.y2, "tank")
-    canvas.label("TopMetal2", Box(434.0, tank.y1, 440.0, tank.y2), "tank")
+    canvas.stack("tank", Box(315.0, tank_run.y1, 325.0, tank_run.y2), "Metal3", "TopMetal1")
+
+    # tank and vsw pins side by side at Ctank's edge, towards the tank inductor: a TopMetal2
+    # lead over the top plate's edge, and one over the vias from the bottom plate's tab
+    lead = canvas.rect("TopMetal2", top.x2 - 12.0, top.y1, top.x2, top.y2, "tank")
+    canvas.via("tank", lead, "TopMetal1", "TopMetal2")
+    canvas.route("tank", lead, "TopMetal2", fed="along", centre=True)
+    canvas.label("TopMetal2", Box(lead.x1, lead.cy - 5.0, lead.x2, lead.cy + 5.0), "tank")
+    supply = canvas.rect("TopMetal2", 349.5, 240.0, 353.5, 276.0, "vsw")
+    canvas.via("vsw", supply, "TopMetal1", "TopMetal2")
+    canvas.route("vsw", tab, "Metal5", axis="x")
+    canvas.route("vsw", supply, "TopMetal2", fed="along", centre=True)
+    canvas.label("TopMetal2", Box(supply.x1, supply.cy - 5.0, supply.x2, supply.cy + 5.0), "vsw")
 
     # Rload from the tank run up to Ctank's bottom plate
     load = canvas.place("rsil", resistor("tank_load.spice", "xrload"), 341.0, 190.0)
@@ -742,10 +798,7 @@ def tank_side(canvas, tank_run):
         canvas.box("Metal5", base_plate, "gnd")
         canvas.rect("TopMetal1", 352.0, y + 10.0, 358.0, y + 30.0, "vsw")
         canvas.stack("gnd", Box(434.0, y + 4.0, 438.0, y + 36.0), "Metal1", "Metal5")
-    canvas.rect("TopMetal2", 349.5, 282.0, 440.0, 292.0, "vsw")
-    canvas.via("vsw", Box(349.5, 282.0, 353.5, 292.0), "TopMetal1", "TopMetal2")
     canvas.rect("TopMetal1", 349.5, 82.0, 353.5, HEADER_ROWS[1] + 3.9, "vsw")
-    canvas.label("TopMetal2", Box(434.0, 282.0, 440.0, 292.0), "vsw")
 
     # output follower
     q6 = canvas.place("npn13G2", npn_params("output_buffer.spice", "xq6"), 306.0, 150.0)
@@ -787,14 +840,17 @@ def tank_side(canvas, tank_run):
         canvas.box("Metal5", base_plate, "rf_out")
     canvas.via("e6", Box(358.0, 136.0, 372.0, 144.0), "TopMetal1", "TopMetal2")
     canvas.rect("TopMetal1", 360.0, 120.0, 370.0, 140.0, "e6")
-    canvas.rect("Metal5", 356.0, 127.0, 436.0, 133.0, "rf_out")
+    link = canvas.rect("Metal5", 356.0, 127.0, 436.0, 133.0, "rf_out")
     terminator = canvas.place("rppd", resistor("output_buffer.spice", "xrterm"), 340.0, 110.0)
     low, high = resistor_pins(terminator)
     canvas.stack("rf_out", Box(339.5, high.y1, 342.5, 114.5), "Metal1", "Metal5")
     canvas.rect("Metal5", 339.5, high.y1, 357.0, 114.5, "rf_out")
     canvas.rect("Metal1", 320.0, low.y1 - 0.6, low.x2, low.y2, "gnd")
     canvas.via("gnd", Box(320.0, low.y1 - 0.6, 322.0, low.y2), "Metal1", "Metal2")
-    canvas.label("Metal5", Box(428.0, 100.0, 436.0, 116.0), "rf_out")
+
+    # both bottom plates feed the link along its length, and the pin sits at its end
+    canvas.route("rf_out", link, "Metal5", fed="along")
+    canvas.label("Metal5", Box(link.x2 - 8.0, link.y1, link.x2, link.y2), "rf_out")
 
 
 # ground ring with its substrate ties
@@ -823,10 +879,11 @@ def ring(canvas):
 
 def build():
     canvas = Canvas()
-    terminals, sense, base = q1_row(canvas)
+    terminals, sense, base, strap = q1_row(canvas)
+    sense_pull_down(canvas, sense)
     vcas, tank_run = cascode(canvas, sense)
     header(canvas)
-    input_side(canvas, base)
+    input_side(canvas, base, strap)
     follower(canvas)
     cascode_bias(canvas, vcas)
     mirror(canvas, terminals[REFERENCE])
@@ -843,6 +900,14 @@ def main():
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     canvas.layout.write(OUTPUT)
     print(f"wrote {OUTPUT}")
+
+    drawn = [routes.Route(net, segments) for net, segments in canvas.segments.items()]
+    try:
+        routes.write(drawn, ROUTES_OUTPUT, "layout/lna_core.py")
+    except routes.RouteError as err:
+        print(f"routes: {err}", file=sys.stderr)
+        sys.exit(1)
+    print(f"wrote {ROUTES_OUTPUT}")
     if problems:
         sys.exit(1)
 

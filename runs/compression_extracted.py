@@ -9,17 +9,18 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 WORK = Path("build/compression_extracted")
 OUTPUT = Path("runs/compression_extracted.txt")
-INCLUDES = ["cells/lna_core.spice", "cells/tfd_transformer.spice", "cells/tank_inductor.spice",
-            "benches/supplies.spice"]
+INCLUDES = ["cells/lna.spice", "benches/supplies.spice", "cells/lna_top.spice"]
 
 
 def extracted_deck(text):
-    """The schematic sweep's deck on the core itself, which signoff replaces by its extraction."""
+    """The schematic sweep's deck on the composed top level of the core, which signoff replaces by its extraction."""
     corner, wired = ".include corner.spice\n", ".include wired.spice\n"
-    if corner not in text or wired not in text or " lna_core_wired\n" not in text:
-        raise SystemExit("benches/compression.spice no longer has the includes and instance this script rewrites")
+    if text.count(corner) != 1 or text.count(wired) != 1:
+        raise SystemExit("benches/compression.spice no longer has the two includes this script rewrites")
     text = text.replace(corner, "").replace(wired, "".join(f".include $ROOT/{name}\n" for name in INCLUDES))
-    return text.replace(" lna_core_wired\n", " lna_core\n")
+    if "wired" in text:
+        raise SystemExit("benches/compression.spice names the wired schematic outside its include")
+    return text
 
 
 def main():
@@ -40,7 +41,7 @@ def main():
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     lines = [f"# python3 runs/compression_extracted.py, which ran: {' '.join(command)}",
              "# extracted core (build/gds/lna_core.gds through signoff's extraction) at tt,",
-             "# the compression deck of the schematic sweep with the core in place of its wired wrapper",
+             "# the compression deck of the schematic sweep on the core's top level in place of the wired one",
              f"# exit status {result.returncode}"]
     lines += (result.stdout + result.stderr).strip().splitlines()
     (ROOT / OUTPUT).write_text("\n".join(lines) + "\n")

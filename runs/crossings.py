@@ -47,13 +47,27 @@ FIGURE_LINE = re.compile(r"^(\w+) (\w+)(?: [^:]*)?: (.*)$")
 ROW_LINE = re.compile(r"^row (\w+), (.*)$")
 
 
-def wired(text):
+class CrossingError(Exception):
+    pass
+
+
+# the composed top level's definitions and instance files, each beside its wired copy
+DEFINITIONS = ("$ROOT/cells/lna.spice", "$ROOT/cells/lna_wired.spice")
+INSTANCES = [("$ROOT/cells/lna_top.spice", "$ROOT/cells/lna_top_wired.spice"),
+             ("$ROOT/cells/lna_top_loop.spice", "$ROOT/cells/lna_top_loop_wired.spice")]
+
+
+def wired(text, name="deck"):
     """The same deck on the schematic-only top level that carries the wire loads."""
-    text = text.replace("$ROOT/cells/lna.spice", "$ROOT/cells/lna_wired.spice")
-    text = text.replace("$ROOT/cells/lna_core.spice", "$ROOT/cells/lna_core_wired.spice")
-    text = re.sub(r"(?m)^(x\S+ .*) lna$", r"\1 lna_wired", text)
-    text = re.sub(r"(?m)^(x\S+ .*) lna_core$", r"\1 lna_core_wired", text)
-    return text
+    plain, wired_copy = DEFINITIONS
+    count = text.count(plain)
+    if count != 1:
+        raise CrossingError(f"{name}: {plain} found {count} times, expected once")
+    counts = {old: text.count(old) for old, _ in INSTANCES}
+    if sum(counts.values()) != 1:
+        raise CrossingError(f"{name}: {sum(counts.values())} includes of {' or '.join(counts)}, expected one")
+    old, new = next((old, new) for old, new in INSTANCES if counts[old])
+    return text.replace(plain, wired_copy).replace(old, new)
 
 
 def write_config(benches):
@@ -69,7 +83,7 @@ def write_config(benches):
             lines += ["[[bench]]", f'name = "{name}"', f'command = "{post}"', 'cell = "lna_core"', ""]
             continue
         copy = WORK / Path(deck).name
-        copy.write_text(wired((ROOT / deck).read_text()))
+        copy.write_text(wired((ROOT / deck).read_text(), deck))
         lines += ["[[bench]]", f'name = "{name}"', f'deck = "{copy}"']
         if post:
             lines.append(f'post = "{post}"')
@@ -118,7 +132,10 @@ def main():
     unknown = [b for b in benches if b not in BENCHES] + [c for c in corners if c not in CORNERS]
     if unknown:
         sys.exit(f"unknown bench or corner: {', '.join(unknown)}")
-    write_config(benches)
+    try:
+        write_config(benches)
+    except CrossingError as error:
+        sys.exit(f"crossings: {error}")
 
     jobs = [(bench, corner) for corner in corners for bench in benches]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:

@@ -108,7 +108,7 @@ def copy_compression(path, command, output):
     printed = [line for line in output.splitlines() if line.startswith(f"compression {CORNER}:")]
     if len(printed) != 1:
         raise CurveError(f"'{' '.join(command)}' printed {len(printed)} figure lines for compression at {CORNER}")
-    lines = [f"# schematic with estimated wire loads (cells/lna_core_wired.spice) at {CORNER}, the table "
+    lines = [f"# schematic with estimated wire loads (cells/lna_top_wired.spice) at {CORNER}, the table "
              f"compression.txt copied by python3 runs/curves.py from: {' '.join(command)}",
              f"# {printed[0]}"]
     text = path.read_text(encoding="ascii")

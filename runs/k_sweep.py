@@ -1,10 +1,11 @@
 """The TFD match redesigned over the coupling factor on the schematic with estimated wire loads at tt.
 
-python3 runs/k_sweep.py [--jobs N] [--evaluations N]
+python3 runs/k_sweep.py [--jobs N] [--evaluations N] [--corners tt,ss_hot,...]
 """
 import argparse
 import csv
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -25,8 +26,9 @@ WORK = Path("build/k_sweep")
 OUTPUT = Path("runs/k_sweep.csv")
 PLOT = Path("runs/k_sweep.png")
 LIMITS = Path("signoff/ennead_front.limits.toml")
-CORNER = "tt"
-SOURCE = "schematic with estimated wire loads (cells/lna_wired.spice) at tt"
+CORNERS = ("tt",)
+CONFIG = Path("signoff/ennead_front.toml")
+SOURCE = "schematic with estimated wire loads (cells/lna_wired.spice)"
 
 COUPLINGS = [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9]
 EVALUATIONS = 60
@@ -56,6 +58,9 @@ POSTS = {
     "noise": "python3 -m measure.noise_figure",
     "loop": "python3 -m measure.loop_gain",
 }
+
+# over several corners a design is judged by its worst figure
+HIGHER_IS_WORSE = {"s11_db", "nf_db"}
 
 FIGURE_LINE = re.compile(r"^(\w+) (\w+)(?: [^:]*)?: (.*)$")
 PARAM_LINE = r"(?m)^(\.param\s+{name}\s*=\s*)(\S+)\s*$"
@@ -136,6 +141,33 @@ def parse_figures(stdout, bench, corner, names):
     return figures
 
 
+def worst(per_corner):
+    """Each figure's worst value over the corners: the largest S11 and NF, the least S21 and margin."""
+    if not per_corner:
+        raise SweepError("no corner to judge")
+    names = set().union(*(figures.keys() for figures in per_corner.values()))
+    result = {}
+    for name in sorted(names):
+        values = []
+        for corner, figures in per_corner.items():
+            if name not in figures:
+                raise SweepError(f"{name} is missing at {corner}")
+            values.append(figures[name])
+        result[name] = max(values) if name in HIGHER_IS_WORSE else min(values)
+    return result
+
+
+def kept_corners():
+    """The corners that the project's configuration adds to the lock's, as TOML lines."""
+    lines = []
+    for corner in tomllib.loads((ROOT / CONFIG).read_text()).get("corner", []):
+        lines.append("[[corner]]")
+        for key, value in corner.items():
+            lines.append(f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value}")
+        lines.append("")
+    return lines
+
+
 def set_params(text, values):
     """The subcircuit text with each named .param set, every name present exactly once."""
     for name, value in values.items():
@@ -148,8 +180,8 @@ def set_params(text, values):
 
 def replace_once(text, old, new, what):
     count = text.count(old)
-    if count == 0:
-        raise SweepError(f"{what}: {old!r} not found")
+    if count != 1:
+        raise SweepError(f"{what}: {old!r} found {count} times, expected once")
     return text.replace(old, new)
 
 
@@ -246,22 +278,16 @@ def write_run_files(folder, source, l1, n, k, cex_scale=None):
         raise SweepError(f"cells/lna_wired.spice includes tfd_transformer.spice {swapped} times, expected once")
     top.write_text("\n".join(lines) + "\n")
 
+    # each deck on the folder's definitions and the wired instance file
     decks = {}
-    for bench in ("sp", "noise"):
+    for bench, instances in (("sp", "lna_top"), ("noise", "lna_top"), ("loop", "lna_top_loop")):
+        name = f"benches/{bench}.spice"
         text = (source / "benches" / f"{bench}.spice").read_text()
-        text = replace_once(text, "$ROOT/cells/lna.spice", str(top), f"benches/{bench}.spice")
-        text, count = re.subn(r"(?m)^(x\S+ .*) lna$", r"\1 lna_wired", text)
-        if count != 1:
-            raise SweepError(f"benches/{bench}.spice: {count} instances of lna, expected one")
+        text = replace_once(text, "$ROOT/cells/lna.spice", str(top), name)
+        text = replace_once(text, f"$ROOT/cells/{instances}.spice", f"$ROOT/cells/{instances}_wired.spice", name)
+        if "tfd_transformer.spice" in text:
+            raise SweepError(f"{name} includes tfd_transformer.spice itself, which the swapped copy would not replace")
         decks[bench] = from_source(text, source)
-
-    text = (source / "benches" / "loop.spice").read_text()
-    text = replace_once(text, "$ROOT/cells/lna_core.spice", "$ROOT/cells/lna_core_wired.spice", "benches/loop.spice")
-    text = replace_once(text, "$ROOT/cells/tfd_transformer.spice", str(transformer), "benches/loop.spice")
-    text, count = re.subn(r"(?m)^(x\S+ .*) lna_core$", r"\1 lna_core_wired", text)
-    if count != 1:
-        raise SweepError(f"benches/loop.spice: {count} instances of lna_core, expected one")
-    decks["loop"] = from_source(text, source)
 
     config = ['include = "signoff/ennead_front.limits.toml"', "",
               "[[cell]]", 'name = "lna_core"', 'schematic = "cells/lna_core.spice"', 'layout = ""',
@@ -270,25 +296,27 @@ def write_run_files(folder, source, l1, n, k, cex_scale=None):
     for bench, text in decks.items():
         deck = folder / f"{bench}.spice"
         deck.write_text(text)
-        config += ["[[bench]]", f'name = "{bench}"', f'deck = "{deck.relative_to(ROOT)}"']
+        config += ["[[bench]]", f'name = "{bench}"', f'deck = "{os.path.relpath(deck, ROOT)}"']
         if bench in POSTS:
             config.append(f'post = "{POSTS[bench]}"')
         config.append("")
+    config += kept_corners()
     path = folder / "k_sweep.toml"
     path.write_text("\n".join(config))
     return path
 
 
-def simulate(folder, source, l1, n, k, bench, cex_scale=None):
+def simulate(folder, source, l1, n, k, bench, cex_scale=None, corners=CORNERS):
     config = write_run_files(folder, source, l1, n, k, cex_scale)
-    command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", CORNER, "--schematic",
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", ",".join(corners),
+               "-j", str(min(3, len(corners))), "--schematic",
                "--samples", "0", "--out", str((folder / f"out_{bench}").resolve().relative_to(ROOT))]
     try:
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=SIM_TIMEOUT)
     except subprocess.TimeoutExpired:
         raise SweepError(f"{bench}: signoff sim ran past {SIM_TIMEOUT} s") from None
     try:
-        return parse_figures(result.stdout, bench, CORNER, FIGURES[bench])
+        return worst({corner: parse_figures(result.stdout, bench, corner, FIGURES[bench]) for corner in corners})
     except SweepError as error:
         tail = " | ".join((result.stdout + result.stderr).strip().splitlines()[-3:])
         raise SweepError(f"{error} (exit {result.returncode}: {tail})") from None
@@ -296,8 +324,8 @@ def simulate(folder, source, l1, n, k, bench, cex_scale=None):
 
 # search and final runs of one k
 
-def settle(k, source, evaluations, bounds=(L1_BOUNDS, N_BOUNDS), cex_bounds=None):
-    calc_l1, calc_n = calculator_start(k)
+def settle(k, source, evaluations, bounds=(L1_BOUNDS, N_BOUNDS), cex_bounds=None, corners=CORNERS, start=None):
+    calc_l1, calc_n = calculator_start(k) if start is None else start
     design = Design(k=k, calc_l1=calc_l1, calc_n=calc_n)
     folder = (ROOT / WORK / f"k{k:.1f}").resolve()
     history = []
@@ -314,7 +342,7 @@ def settle(k, source, evaluations, bounds=(L1_BOUNDS, N_BOUNDS), cex_bounds=None
         l1, n = key[0] * calc_l1, key[1] * calc_n
         cex_scale = key[2] if free_cex else None
         try:
-            value = simulate(folder, source, l1, n, k, "sp", cex_scale)["s11_db"]
+            value = simulate(folder, source, l1, n, k, "sp", cex_scale, corners)["s11_db"]
             history.append((l1, n, cex_scale, f"{value:.4f}"))
         except SweepError as error:
             value = PENALTY_DB
@@ -349,7 +377,7 @@ def settle(k, source, evaluations, bounds=(L1_BOUNDS, N_BOUNDS), cex_bounds=None
     # the settled point is simulated afresh on every bench
     for bench in FIGURES:
         try:
-            design.figures.update(simulate(folder, source, design.l1, design.n, k, bench, cex_scale))
+            design.figures.update(simulate(folder, source, design.l1, design.n, k, bench, cex_scale, corners))
         except SweepError as error:
             design.failures.append(f"{bench}: {error}")
     return design
@@ -365,10 +393,11 @@ def flag(value):
     return "failed" if value is None else ("yes" if value else "no")
 
 
-def write_csv(path, designs, s11_max, loop_min, command):
+def write_csv(path, designs, s11_max, loop_min, command, corners=CORNERS):
     with open(path, "w", newline="", encoding="ascii") as handle:
         handle.write(f"# {command}\n")
-        handle.write(f"# source: {SOURCE}, each run by signoff sim --schematic\n")
+        handle.write(f"# source: {SOURCE} at {', '.join(corners)}, each run by signoff sim --schematic; "
+                     f"the worst figure over the corners\n")
         handle.write(f"# meets: s11_db at most {s11_max:g} dB (row s11), k^2/n below 1, "
                      f"loop_margin_db at least {loop_min:g} dB (row loop)\n")
         writer = csv.writer(handle)
@@ -398,7 +427,7 @@ def write_csv(path, designs, s11_max, loop_min, command):
             ])
 
 
-def plot(path, designs, limits):
+def plot(path, designs, limits, corners=CORNERS):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -426,7 +455,8 @@ def plot(path, designs, limits):
         axis.set_ylabel(label)
         axis.grid(True, linewidth=0.3)
         axis.legend(fontsize=7)
-    figure.suptitle(f"TFD match against k, settled on worst in-band S11: {SOURCE}", fontsize=10)
+    figure.suptitle(f"TFD match against k, settled on worst in-band S11: {SOURCE} at {', '.join(corners)}",
+                    fontsize=10)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -445,12 +475,23 @@ def main():
                         help="search Cex's area too, within --cex-bounds of the drawn one")
     parser.add_argument("--cex-bounds", type=float, nargs=2, default=CEX_BOUNDS,
                         help="search bounds on Cex's area, as multiples of the drawn one")
+    parser.add_argument("--corners", default=",".join(CORNERS),
+                        help="corners of signoff/ennead_front.toml; each design is judged by its worst figure")
+    parser.add_argument("--start", type=float, nargs=2, metavar=("L1_NH", "N"),
+                        help="start from this design instead of the calculator's (one k only); "
+                             "the columns calc_l1_nh and calc_n then hold it")
     parser.add_argument("--output", type=Path, default=OUTPUT, help="table; the plot is made for the default only")
     args = parser.parse_args()
     if not 1 <= args.jobs <= 3:
         sys.exit("--jobs must be 1 to 3")
     if args.evaluations < 3:
         sys.exit("--evaluations must be at least 3")
+    if args.start is not None and (len(args.couplings) != 1 or min(args.start) <= 0):
+        sys.exit("--start takes a positive L1 and n, for one k")
+    start = None if args.start is None else (args.start[0] * 1e-9, args.start[1])
+    corners = tuple(name for name in args.corners.split(",") if name)
+    if not corners:
+        sys.exit("--corners names no corner")
 
     limits_text = tomllib.loads((ROOT / LIMITS).read_text())
     limits = {
@@ -470,7 +511,7 @@ def main():
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             designs = list(pool.map(
                 lambda k: settle(k, source, args.evaluations, (tuple(args.l1_bounds), tuple(args.n_bounds)),
-                                 tuple(args.cex_bounds) if args.free_cex else None),
+                                 tuple(args.cex_bounds) if args.free_cex else None, corners, start),
                 args.couplings))
     except SweepError as error:
         sys.exit(f"k sweep: {error}")
@@ -488,11 +529,15 @@ def main():
         command += " --free-cex"
         if tuple(args.cex_bounds) != CEX_BOUNDS:
             command += " --cex-bounds " + " ".join(f"{bound:g}" for bound in args.cex_bounds)
+    if corners != CORNERS:
+        command += " --corners " + ",".join(corners)
+    if start is not None:
+        command += f" --start {args.start[0]:g} {args.start[1]:g}"
     if args.output != OUTPUT:
         command += f" --output {args.output}"
-    write_csv(ROOT / args.output, designs, limits["s11"], limits["loop"], command)
+    write_csv(ROOT / args.output, designs, limits["s11"], limits["loop"], command, corners)
     if args.output == OUTPUT:
-        plot(ROOT / PLOT, designs, limits)
+        plot(ROOT / PLOT, designs, limits, corners)
 
     failures = [(design.k, text) for design in designs for text in design.failures]
     for k, text in failures:

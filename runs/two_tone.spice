@@ -12,7 +12,7 @@ vtone2 mid 0 dc 0 sin(0 {emf} 2.441g)
 rsource src rf_in 50
 rload rf_out 0 50
 
-xdut rf_in rf_out vcc 0 iref en lna_wired
+.include $ROOT/cells/lna_top_wired.spice
 
 * i and q at both tones and both third-order products
 bf1_i f1_i 0 v = v(rf_out)*cos(2*pi*2.440e9*time)

@@ -25,7 +25,10 @@ def figures(command):
 
 def main():
     # the crossings' configuration carries the wired schematic
-    crossings.write_config(["sp"])
+    try:
+        crossings.write_config(["sp"])
+    except crossings.CrossingError as error:
+        raise SystemExit(f"wire load gap: {error}") from None
     wired_command = ["signoff", "sim", str(crossings.CONFIG), "sp", "--corner", "tt", "--schematic",
                      "--samples", "0", "--out", "build/wire_load_gap_wired"]
     wired = figures(wired_command)

@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -142,3 +143,101 @@ def test_the_current_input_stage_has_one_square_cex():
 def test_a_missing_odd_or_repeated_cex_fails(text):
     with pytest.raises(k_sweep.SweepError):
         k_sweep.set_cex(text, 2.0)
+
+
+# decks of one run folder
+
+def include_lines(path):
+    return [line.split(None, 1)[1] for line in path.read_text().splitlines() if line.startswith(".include ")]
+
+
+@pytest.fixture
+def source(tmp_path):
+    return k_sweep.snapshot(tmp_path / "source")
+
+
+def test_run_decks_compose_the_wired_top_level(tmp_path, source):
+    folder = tmp_path / "k0.4"
+    k_sweep.write_run_files(folder, source, 0.6e-9, 0.8, 0.4)
+    top = folder / "lna_wired.spice"
+    cells = source / "cells"
+    expected = {"sp": cells / "lna_top_wired.spice", "noise": cells / "lna_top_wired.spice",
+                "loop": cells / "lna_top_loop_wired.spice"}
+    for bench, instances in expected.items():
+        text = (folder / f"{bench}.spice").read_text()
+        assert "$ROOT" not in text
+        assert include_lines(folder / f"{bench}.spice") == [str(top), str(source / "benches" / "supplies.spice"),
+                                                             str(instances)]
+    assert include_lines(top) == [str(cells / "lna_core_wired.spice"), str(cells / "lna_core_routes.spice"),
+                                  str(folder / "tfd_transformer.spice"), str(cells / "tank_inductor.spice"),
+                                  str(cells / "lna_top_wired.spice")]
+    transformer = (folder / "tfd_transformer.spice").read_text()
+    assert ".param lprimary=6.000000e-10\n" in transformer
+    assert ".param turns=0.800000\n" in transformer
+    assert ".param coupling=0.400\n" in transformer
+
+
+def test_run_decks_with_cex_free_read_the_private_cells(tmp_path, source):
+    folder = tmp_path / "k0.9"
+    k_sweep.write_run_files(folder, source, 0.6e-9, 0.8, 0.9, cex_scale=4.0)
+    private = folder / "source" / "cells"
+    assert "w=40u l=40u" in (private / "input_stage.spice").read_text()
+    assert include_lines(folder / "loop.spice")[-1] == str(private / "lna_top_loop_wired.spice")
+    assert str(private / "lna_core_wired.spice") in include_lines(folder / "lna_wired.spice")
+
+
+@pytest.mark.parametrize("bench, old, new, text", [
+    ("sp", ".include $ROOT/cells/lna.spice\n", "", "'$ROOT/cells/lna.spice' found 0 times"),
+    ("noise", ".include $ROOT/cells/lna.spice\n", ".include $ROOT/cells/lna.spice\n" * 2,
+     "'$ROOT/cells/lna.spice' found 2 times"),
+    ("sp", "$ROOT/cells/lna_top.spice", "$ROOT/cells/lna_top_wired.spice",
+     "'$ROOT/cells/lna_top.spice' found 0 times"),
+    ("loop", "$ROOT/cells/lna_top_loop.spice", "$ROOT/cells/lna_top.spice",
+     "'$ROOT/cells/lna_top_loop.spice' found 0 times"),
+    ("loop", ".include $ROOT/benches/supplies.spice\n",
+     ".include $ROOT/benches/supplies.spice\n.include $ROOT/cells/tfd_transformer.spice\n",
+     "includes tfd_transformer.spice itself"),
+])
+def test_a_bench_off_the_composed_top_level_fails(tmp_path, source, bench, old, new, text):
+    deck = source / "benches" / f"{bench}.spice"
+    assert old in deck.read_text()
+    deck.write_text(deck.read_text().replace(old, new))
+    with pytest.raises(k_sweep.SweepError, match=re.escape(text)):
+        k_sweep.write_run_files(tmp_path / "k0.4", source, 0.6e-9, 0.8, 0.4)
+
+
+@pytest.mark.parametrize("old, new, count", [
+    (".include tfd_transformer.spice\n", "", 0),
+    (".include tfd_transformer.spice\n", ".include tfd_transformer.spice\n" * 2, 2),
+])
+def test_the_wired_top_level_swaps_its_transformer_exactly_once(tmp_path, source, old, new, count):
+    top = source / "cells" / "lna_wired.spice"
+    assert old in top.read_text()
+    top.write_text(top.read_text().replace(old, new))
+    with pytest.raises(k_sweep.SweepError, match=f"tfd_transformer.spice {count} times"):
+        k_sweep.write_run_files(tmp_path / "k0.4", source, 0.6e-9, 0.8, 0.4)
+
+
+# worst figure over corners
+
+@pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_worst_picks_each_figure_by_its_direction(order):
+    figures = {"tt": {"s11_db": -12.0, "s21_db": 14.7, "nf_db": 1.5, "tfd_margin_db": 10.0},
+               "ss_hot": {"s11_db": -9.6, "s21_db": 12.0, "nf_db": 2.1, "tfd_margin_db": 12.2}}
+    result = k_sweep.worst({corner: figures[corner] for corner in order})
+    assert result == {"s11_db": -9.6, "s21_db": 12.0, "nf_db": 2.1, "tfd_margin_db": 10.0}
+
+
+def test_worst_refuses_a_figure_missing_at_one_corner():
+    with pytest.raises(k_sweep.SweepError, match="s21_db is missing at ss_hot"):
+        k_sweep.worst({"tt": {"s11_db": -12.0, "s21_db": 14.7}, "ss_hot": {"s11_db": -9.6}})
+
+
+def test_worst_refuses_no_corner():
+    with pytest.raises(k_sweep.SweepError):
+        k_sweep.worst({})
+
+
+def test_run_configuration_carries_the_kept_corners():
+    text = "\n".join(k_sweep.kept_corners())
+    assert 'name = "ss_bcs_cold"' in text and 'res = "bcs"' in text and "temp = -40" in text

@@ -1,13 +1,13 @@
 known loop of loop_resistive.sp with the probes the other way round, a on the load
 
-* the driver senses the load on fb_core and drives fb_secondary
-edrive drive 0 fb_core 0 -2
+* the driver senses the load on fb_drive and drives fb_secondary
+edrive drive 0 fb_drive 0 -2
 rout drive fb_secondary 100
-rl fb_core 0 300
+rl fb_drive 0 300
 
 * probes and analysis exactly as in benches/loop.spice
-vprobe fb_secondary fb_core dc 0 ac 1
-iprobe 0 fb_core dc 0 ac 0
+vprobe fb_secondary fb_drive dc 0 ac 1
+iprobe 0 fb_drive dc 0 ac 0
 
 .control
 set num_threads=1
@@ -15,7 +15,7 @@ set wr_vecnames
 set wr_singlescale
 
 ac dec 50 0.1g 20g
-wrdata loop_voltage.txt v(fb_core) v(fb_secondary)
+wrdata loop_voltage.txt v(fb_drive) v(fb_secondary)
 
 alter @vprobe[acmag]=0
 alter @iprobe[acmag]=1
