@@ -3,7 +3,7 @@ ennead-front datasheet
 
 ennead-front is a low-noise amplifier macro for the 2.4 GHz ISM band (2.40 to 2.4835 GHz) on IHP SG13G2. An npn13G2 common-emitter input stage (Q1) with a common-base cascode (Q2) drives a resistively loaded LC tank, and an emitter follower (Q6) buffers the tank into 50 ohm. The input is matched by transformer-feedback degeneration as described in "Concept of Transformer-Feedback Degeneration of Low-Noise Amplifiers" (Tasic, Serdijn and Long), Sections 2.3 and 3.2. The transformer primary (L1) is placed in Q1's emitter, and a feedback emitter follower (Q3), AC-coupled from Q1's collector, drives the secondary (L2). The feedback cancels the input reactance, so the input needs no series base inductor.
 
-A beta-helper current mirror sets Q1's bias at 24 times iref through an rppd base resistor (Rb). A pMOS header switches the supply of the core (vsw), and the cascode base is held by a decoupled rppd divider. The transformer (L1 = 0.58 nH, n = 0.80, k = 0.4) and the tank inductor (Ltank = 1.5 nH) are lumped models with Q = 10 at 2.44 GHz and are connected outside the drawn core.
+A beta-helper current mirror sets Q1's bias at 24 times iref through an rppd base resistor (Rb). A pMOS header switches the supply of the core (vsw), and the cascode base is held by a decoupled rppd divider. With en low an nMOS pulls Q1's collector to ground, so that no net of the core is left to junction leakage. The transformer (L1 = 0.60 nH, n = 0.785, k = 0.4) and the tank inductor (Ltank = 2.5 nH) are lumped models with Q = 10 at 2.44 GHz, each standing for its winding and its leads to the core's pins, and are connected outside the drawn core. The routes inside the core from the devices to the emit, fb, tank, vsw, rf_in and rf_out pins are simulated as series inductors and resistors computed from the drawn rectangles (see Routes).
 
 ::
 
@@ -61,7 +61,7 @@ Pins
    * - iref
      - input
      - Metal2
-     - Reference current of 0.5 mA sunk into the mirror. The pin sits at 1.46 to 1.75 V over the corners, which is above vcc at -40 C (1.75 V at ss_cold with vcc at 1.62 V), so iref must come from a current source on a rail above vcc. The testbenches use a 3.3 V rail with 100 kohm beside the source.
+     - Reference current of 0.5 mA sunk into the mirror. The pin sits at two VBE of the beta-helper mirror, 1.46 to 1.75 V over the corners, which is above vcc at -40 C (1.75 V at ss_cold with vcc at 1.62 V), so iref must come from a current source on a rail of at least 2.2 V. The testbenches use a 3.3 V rail with 100 kohm beside the source.
    * - en
      - input
      - Metal1
@@ -69,7 +69,7 @@ Pins
    * - emit
      - analog
      - TopMetal2
-     - Q1's emitter, to the transformer primary (L1 to gnd).
+     - Q1's emitter, to the transformer primary (L1 to gnd). The pin sits at the centre of the TopMetal2 strap over Q1's row, inside the core's outline.
    * - fb
      - analog
      - TopMetal2
@@ -77,11 +77,51 @@ Pins
    * - tank
      - analog
      - TopMetal2
-     - Cascode collector, to the tank inductor.
+     - Cascode collector, to the tank inductor. The pin sits at Ctank's edge, beside vsw.
    * - vsw
      - analog
      - TopMetal2
      - Switched supply, the other end of the tank inductor.
+
+Routes
+------
+
+Capacitance-only extraction gives no inductance, so each route that carries RF current from a device or plate to a pin is computed from the drawn rectangles by the straight-bar formula, with the thickness and sheet resistance of each metal from the PDK's process file. A bus fed along its length counts a third of its length, and a strap whose two halves meet at the pin counts as the two halves in parallel. Via resistance is left out. The layout build writes the result into ``cells/lna_core_routes.spice``, which every testbench places between the core's pins and the transformer, the tank inductor and the macro's pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 48 20 20
+
+   * - Route
+     - Drawn
+     - Inductance (pH)
+     - Resistance (ohm)
+   * - emit
+     - TopMetal2 strap over Q1's row, 184 by 17.8 um, pin at its centre
+     - 5.55
+     - 0.0095
+   * - fb
+     - TopMetal2, 75 by 8 um, pin at its centre
+     - 2.02
+     - 0.0086
+   * - tank
+     - TopMetal2 lead over Ctank's edge, 31.5 by 12 um
+     - 0.58
+     - 0.0024
+   * - vsw
+     - Metal5 tab, 16.9 by 36 um, and a TopMetal2 lead, 36 by 4 um
+     - 4.72
+     - 0.0496
+   * - rf_in
+     - TopMetal2 over Cin's plates, 65 by 20 um
+     - 1.24
+     - 0.0030
+   * - rf_out
+     - Metal5 from Cout's plates, 80 by 6 um
+     - 14.33
+     - 0.391
+
+Before the emit pin moved to the strap's centre, the emit route ran along the row on Metal3 and to the core's edge on TopMetal2, and the tank and vsw routes ran to the right edge. One run of the same generator on that layout, not kept, gave 98, 128 and 76 pH.
 
 Operating conditions
 --------------------
@@ -170,87 +210,87 @@ Each figure names its source (model, schematic or extracted layout) and the run 
      - Run
    * - S21 at 2.44 GHz (dB)
      - at least 10
-     - 13.94
-     - 12.77
-     - 12.82
-     - 13.35
-     - 14.41
-     - 11.38
+     - 14.49
+     - 13.38
+     - 13.81
+     - 13.69
+     - 15.07
+     - 11.75
      - extracted layout, sp bench
      - sign-off run
    * - S11, worst in band (dB)
      - at most -8
-     - -11.67
-     - -11.62
-     - -9.59
-     - -10.67
-     - -11.50
-     - -10.19
+     - -11.97
+     - -11.83
+     - -10.02
+     - -10.55
+     - -11.81
+     - -10.30
      - extracted layout, sp bench
      - sign-off run
    * - S22, worst in band (dB)
      - none
-     - -2.63
-     - -3.13
-     - -3.66
-     - -1.86
-     - -2.19
-     - -2.88
+     - -2.78
+     - -3.27
+     - -3.81
+     - -2.00
+     - -2.33
+     - -3.03
      - extracted layout, sp bench
      - sign-off run
    * - Noise figure at 2.44 GHz (dB)
      - at most 3.5, stretch 2.8 at tt
-     - 1.54
-     - 1.35
-     - 2.22
+     - 1.52
+     - 1.33
+     - 2.15
      - 1.09
-     - 1.67
-     - 1.46
+     - 1.65
+     - 1.45
      - extracted layout, noise bench
      - sign-off run
    * - mu, least of mu and mu' over 0.1 to 20 GHz
      - at least 1.05
-     - 1.115
+     - 1.116
      - 1.114
      - 1.128
-     - 1.116
+     - 1.117
      - 1.117
      - 1.126
      - extracted layout, stability bench
      - sign-off run
    * - TFD loop margin over 0.1 to 20 GHz (dB)
      - at least 6
-     - 10.10
-     - 11.57
+     - 10.13
+     - 11.60
      - 12.26
-     - 8.75
-     - 8.86
-     - 11.82
+     - 8.80
+     - 8.89
+     - 11.85
      - extracted layout, loop bench
      - sign-off run
    * - IIP3 at 2.440/2.441 GHz (dBm)
      - at least -8
-     - -2.02
-     - -4.36
-     - -4.66
-     - 1.06
-     - 0.10
-     - -2.22
+     - -2.36
+     - -4.82
+     - -5.43
+     - 1.00
+     - -0.21
+     - -2.35
      - model, fitted on the schematic with estimated wire loads
      - sign-off run, model bench
    * - Model S21 against the extracted transistors at 2.44 GHz (dB)
      - at most 0.5
-     - 0.09
      - 0.08
-     - 0.07
+     - 0.08
+     - 0.08
      - 0.09
-     - 0.10
-     - 0.10
+     - 0.09
+     - 0.09
      - model against extracted layout
      - sign-off run, model bench
    * - Input 1 dB compression (dBm)
      - at least -18 at tt, stretch
-     - -13.89
+     - -14.36
      - \-
      - \-
      - \-
@@ -260,7 +300,7 @@ Each figure names its source (model, schematic or extracted layout) and the run 
      - sign-off run
    * - IIP3 of the cubic fit to the compression sweep (dBm)
      - none
-     - -4.65
+     - -4.78
      - \-
      - \-
      - \-
@@ -270,32 +310,32 @@ Each figure names its source (model, schematic or extracted layout) and the run 
      - sign-off run
    * - Transient gain at 2.44 GHz after enable (dB)
      - at least 10
-     - 13.82
-     - 12.61
-     - 12.61
-     - 13.28
-     - 14.36
-     - 11.31
+     - 14.38
+     - 13.24
+     - 13.64
+     - 13.61
+     - 14.99
+     - 11.67
      - extracted layout, tran bench
      - sign-off run
    * - Supply power, enabled (mW)
      - at most 50 at tt
-     - 42.3
-     - 31.7
+     - 42.1
+     - 31.6
      - 34.0
-     - 51.0
-     - 55.3
-     - 33.3
+     - 50.7
+     - 55.2
+     - 33.1
      - extracted layout, tran bench
      - sign-off run
    * - Supply current, enabled (mA)
      - none
-     - 23.5
-     - 19.6
+     - 23.4
+     - 19.5
      - 21.0
-     - 25.7
-     - 28.0
-     - 20.5
+     - 25.6
+     - 27.9
+     - 20.4
      - extracted layout, tran bench
      - sign-off run
    * - Settling after enable (ns)
@@ -303,8 +343,8 @@ Each figure names its source (model, schematic or extracted layout) and the run 
      - 124
      - 149
      - 118
-     - 128
-     - 117
+     - 127
+     - 118
      - 115
      - extracted layout, tran bench
      - sign-off run
@@ -320,12 +360,12 @@ Each figure names its source (model, schematic or extracted layout) and the run 
      - sign-off run
    * - Supply current with en low, at 1.98 V and 85 C (nA)
      - none
-     - 29
-     - 13
-     - 13
-     - 88
-     - 88
-     - 13
+     - 23
+     - 7
+     - 7
+     - 82
+     - 82
+     - 7
      - extracted layout, op bench
      - sign-off run
    * - Largest DC collector-emitter voltage, at 1.98 V and 85 C (V)
@@ -360,7 +400,7 @@ Each figure names its source (model, schematic or extracted layout) and the run 
      - sign-off run
    * - S21 at 2.44 GHz, least of 20 mismatch samples (dB)
      - at least 10
-     - 13.58
+     - 14.14
      - \-
      - \-
      - \-
@@ -370,7 +410,7 @@ Each figure names its source (model, schematic or extracted layout) and the run 
      - sign-off run
    * - S11 in band, worst of 20 mismatch samples (dB)
      - at most -8
-     - -11.30
+     - -11.50
      - \-
      - \-
      - \-
@@ -380,7 +420,7 @@ Each figure names its source (model, schematic or extracted layout) and the run 
      - sign-off run
    * - Difference of the IIP3 fits of the last two windows (dB)
      - at most 0.2
-     - 0.0008
+     - 0.0011
      - \-
      - \-
      - \-
@@ -390,7 +430,7 @@ Each figure names its source (model, schematic or extracted layout) and the run 
      - sign-off run
    * - Core area (um2)
      - none
-     - 143,466
+     - 142,824
      - \-
      - \-
      - \-
@@ -399,13 +439,13 @@ Each figure names its source (model, schematic or extracted layout) and the run 
      - drawn layout, lvs check
      - core run
 
-The specification states supply power at the typical corner only, so the 51.0 and 55.3 mW at ff_cold and ff_hot are recorded and judged against no limit. Power and supply current count the vcc supply alone, since iref comes from its own rail. Both are averaged over the settled end of a transient in which en rises at 20 ns and a -30 dBm tone at 2.44 GHz is applied through 50 ohm. Settling is the time from the end of the enable edge until the supply current, through a 2 ns low-pass, last crosses 98% of its settled value.
+The specification states supply power at the typical corner only, so the 50.7 and 55.2 mW at ff_cold and ff_hot are recorded and judged against no limit. Power and supply current count the vcc supply alone, since iref comes from its own rail. Both are averaged over the settled end of a transient in which en rises at 20 ns and a -30 dBm tone at 2.44 GHz is applied through 50 ohm. Settling is the time from the end of the enable edge until the supply current, through a 2 ns low-pass, last crosses 98% of its settled value.
 
-IIP3 is the model's figure. At each corner the model bench measures the input bias network's time constant from a 10 mV step of the source (11.7 to 16.3 ns, 14.1 ns at tt), drives the schematic with estimated wire loads at -36, -31, -27, -24 and -21 dBm, each held for five time constants before its recorded 20 ns, and fits a1 and a3 of the cubic to the fundamental. The model's two-tone testbench then reads IM3 at 2.439 and 2.442 GHz. The model's gain comes from the fitted a1 and lies 0.07 to 0.10 dB above S21 of the extracted core. Two tones through the schematic at -30 dBm a tone give -2.31 dBm at tt and -4.26 dBm at ss_cold (``runs/two_tone.txt``), within 0.3 dB of the model. At -25 dBm a tone they give -3.02 and -5.43 dBm, because the amplifier compresses faster than a cubic above about -20 dBm.
+IIP3 is the model's figure. At each corner the model bench measures the input bias network's time constant from a 10 mV step of the source (11.7 to 16.4 ns, 14.2 ns at tt), drives the schematic with estimated wire loads at -36, -31, -27, -24 and -21 dBm, each held for five time constants before its recorded 20 ns, and fits a1 and a3 of the cubic to the fundamental. The model's two-tone testbench then reads IM3 at 2.439 and 2.442 GHz. The model's gain comes from the fitted a1 and lies 0.08 to 0.09 dB above S21 of the extracted core. Two tones through the schematic at -30 dBm a tone give -2.50 dBm at tt and -4.56 dBm at ss_cold (``runs/two_tone.txt``), within 0.3 dB of the model. At -25 dBm a tone they give -3.29 and -5.92 dBm, because the amplifier compresses faster than a cubic above about -20 dBm.
 
-The IIP3 of the cubic fit in the table above comes from the 13-level compression sweep, whose fit reaches up to the 1 dB point, and so reads lower than the model's. The same sweep on the extracted core at tt gives P1dB -13.81 dBm and an IIP3 fit of -4.51 dBm (``runs/compression_extracted.txt``).
+The IIP3 of the cubic fit in the table above comes from the 13-level compression sweep, whose fit reaches up to the 1 dB point, and so reads lower than the model's. The same sweep on the extracted core at tt gives P1dB -14.27 dBm and an IIP3 fit of -4.64 dBm (``runs/compression_extracted.txt``).
 
-The core occupies 143,466 um2, a bounding box of 440 by 326 um, without the transformer and the tank inductor.
+The core occupies 142,824 um2, a bounding box of 438 by 326 um, without the transformer and the tank inductor.
 
 Curves
 ------
@@ -415,12 +455,12 @@ Every curve is at tt. The S-parameters, stability factors and noise figure are f
 .. figure:: sparameters.png
    :width: 600
 
-   S11, S21, S22 and S12 of the extracted layout at tt from 0.1 to 20 GHz, with the band shaded (curves run, ``runs/sparameters_tt.csv``). The sweep has 87 points a decade, so its S21 at 2.44 GHz is interpolated and reads 13.92 dB against the 13.94 dB of the sp bench.
+   S11, S21, S22 and S12 of the extracted layout at tt from 0.1 to 20 GHz, with the band shaded (curves run, ``runs/sparameters_tt.csv``). The sweep has 87 points a decade, so its S21 at 2.44 GHz is interpolated and reads 14.49 dB, as the sp bench does.
 
 .. figure:: stability.png
    :width: 600
 
-   Stability factors mu and mu' of the extracted layout at tt from 0.1 to 20 GHz against the limit of 1.05 (curves run, ``runs/sparameters_tt.csv``). The least value, 1.115, is mu' at 0.1 GHz.
+   Stability factors mu and mu' of the extracted layout at tt from 0.1 to 20 GHz against the limit of 1.05 (curves run, ``runs/sparameters_tt.csv``). The least value, 1.116, is mu' at 0.1 GHz.
 
 .. figure:: noise_figure.png
    :width: 600
@@ -430,12 +470,12 @@ Every curve is at tt. The S-parameters, stability factors and noise figure are f
 .. figure:: compression.png
    :width: 600
 
-   Output power against input power at 2.44 GHz, schematic with estimated wire loads at tt (curves run, ``runs/compression_schematic_tt.txt``). The cubic fit covers the levels below 1 dB compression. The small-signal line is its linear term, the dashed line of slope 3 is its third-order product, and the two meet at the IIP3 of -4.65 dBm. P1dB is -13.89 dBm.
+   Output power against input power at 2.44 GHz, schematic with estimated wire loads at tt (curves run, ``runs/compression_schematic_tt.txt``). The cubic fit covers the levels below 1 dB compression. The small-signal line is its linear term, the dashed line of slope 3 is its third-order product, and the two meet at the IIP3 of -4.78 dBm. P1dB is -14.36 dBm.
 
 .. figure:: layout.png
    :width: 600
 
-   The drawn core (``build/gds/lna_core.gds``), drawing layers only. The transformer connects at emit and fb on the left, and the tank inductor at tank and vsw on the right.
+   The drawn core (``build/gds/lna_core.gds``), drawing layers only. The transformer connects at emit, at the centre of Q1's row, and at fb on the left, and the tank inductor at tank and vsw beside Ctank on the right.
 
 Records
 -------
@@ -468,5 +508,13 @@ Records
      - ``make two-tone``, two tones at 2.440 and 2.441 GHz at tt and ss_cold
      - schematic with estimated wire loads
      - ``runs/two_tone.txt``
+   * - routes
+     - ``make routes``, the layout build's route file
+     - drawn layout
+     - ``cells/lna_core_routes.spice``
+   * - route comparison
+     - ``make runs/route_inductance.txt``, the sign-off run beside the last one before the routes
+     - extracted core, and the model for IIP3
+     - ``runs/route_inductance.txt``
 
 The plots are made by ``make plots`` (``doc/plots.py``) from these records and the drawn core.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed against the specification by hand calculation before any circuit was drawn. A second reading of the architecture added cases E1 and E2, and the first simulations of the circuit added D1 to D4. The first cut was then run at its corners and at the crossings of the specification's ranges, and the plan for the drawn core and the model was read again, which added V1 to V13. Each finding below gives its failing case, its severity, the fix, and the run or test that covers it. Figures come from the schematic with estimated wire loads unless a row says otherwise.
+The architecture was reviewed against the specification by hand calculation before any circuit was drawn. A second reading of the architecture added cases E1 and E2, and the first simulations of the circuit added D1 to D4. The first cut was then run at its corners and at the crossings of the specification's ranges, and the plan for the drawn core and the model was read again, which added V1 to V13. The drawn core was then run again, with route inductance and held-out crossings, which added V14 to V17, and the plan for the low-gain mode was read against it, which added W1 and W2 (W3 to W6 belong to the mode itself). Each finding below gives its failing case, its severity, the fix, and the run or test that covers it. Figures come from the schematic with estimated wire loads unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ The architecture was reviewed against the specification by hand calculation befo
    * - R1
      - A follower that senses only ic/gm2 can put at most about -0.3 ohm into Q1's emitter, far short of the match.
      - high
-     - Rsense (rsil, 12 ohm) between Q1's collector and Q2's emitter. The emitter impedance reads -1.63 + j6.62 ohm at 2.44 GHz and tt, so the feedback carries a real share of the match.
-     - ``runs/emitter_impedance.txt`` (``make runs/emitter_impedance.txt``); sp bench at ff_cold, S11 -11.6 dB. The planted fault ``tests/faults/transformer_polarity.patch`` reverses the secondary and must fail the S11 row (S11 -6.2 dB at tt on the schematic).
+     - Rsense (rsil, 12 ohm) between Q1's collector and Q2's emitter. The emitter impedance reads -1.64 + j6.95 ohm at 2.44 GHz and tt, at the core's side of the emitter route, so the feedback carries a real share of the match.
+     - ``runs/emitter_impedance.txt`` (``make runs/emitter_impedance.txt``); sp bench at ff_cold, S11 -10.55 dB on the extracted core (last sign-off run). The planted fault ``tests/faults/transformer_polarity.patch`` reverses the secondary and must fail the S11 row (S11 -6.2 dB at tt on the schematic).
    * - R2
      - With Q = 10 windings the paper's relations call for k^2/n above 1.
      - high
@@ -25,8 +25,8 @@ The architecture was reviewed against the specification by hand calculation befo
    * - R3
      - IIP3 at the first design point misses -8 dBm.
      - high
-     - Q1 at 12.4 mA with Rsense relieving the follower. The model's IIP3 is -2.02 dBm at tt and -4.66 dBm at ss_hot, its worst corner. The 13-level compression sweep, whose fit reaches the 1 dB point, gives -4.65 dBm at tt and -5.1 dBm at its worst crossing (ff, 1.62 V, 85 C).
-     - model bench at every corner (row iip3); ``runs/two_tone.txt`` (two tones on the schematic, -2.31 dBm at tt and -4.26 dBm at ss_cold at -30 dBm a tone).
+     - Q1 at 12.4 mA with Rsense relieving the follower. After the gain re-mend of V14 the model's IIP3 is -2.36 dBm at tt and -5.43 dBm at ss_hot, its worst corner (last sign-off run). The 13-level compression sweep, whose fit reaches the 1 dB point, gives -4.78 dBm at tt and -5.50 dBm at its worst crossing (ff, 1.62 V, 85 C).
+     - model bench at every corner (row iip3); ``runs/two_tone.txt`` (two tones on the schematic, -2.50 dBm at tt and -4.56 dBm at ss_cold at -30 dBm a tone).
    * - R4
      - The mirror's reference exceeds 1.4 V collector-emitter, and iref has no compliance at -40 C.
      - high
@@ -35,7 +35,7 @@ The architecture was reviewed against the specification by hand calculation befo
    * - R5
      - Q6 has no headroom at ss_cold when its base-collector junction is reverse biased by the tank swing.
      - high
-     - Q6's base sits 0.1 V below the switched supply and its sink is a resistor. At -18 dBm and tt the tank swings 0.41 V peak to peak and Q6's emitter stays above 0.64 V.
+     - Q6's base sits 0.1 V below the switched supply and its sink is a resistor. At -18 dBm and tt the tank swings 0.54 V peak to peak and Q6's emitter stays above 0.59 V (last sign-off run, after the gain re-mend of V14).
      - compression bench prints q6_emitter_min_v and tank_swing_v at the -18 dBm level.
    * - R6
      - The noise budget left out the feedback path and the 1 + y^2 weight of rb.
@@ -157,3 +157,33 @@ The architecture was reviewed against the specification by hand calculation befo
      - low
      - The model's testbench checks that the gain at a large tone lies below the small-tone gain.
      - ``make model-test`` and ``tests/test_model.py``: the parameter file ``tests/cases/model_a3_positive.params`` fails with a large-tone gain 0.9 dB above the small-tone gain.
+   * - V14
+     - Capacitance-only extraction sees no inductance. The emit route (184 um of Metal3 along Q1's row, 112 um of TopMetal2 to the left edge) was about 0.1 nH beside L1's 0.58 nH, and 0.12 nH at emit took 1.0 dB of S21 at tt and 1.2 dB at ff_cold on the extracted core.
+     - high
+     - ``layout/routes.py`` computes each RF route's partial self-inductance and resistance from the drawn rectangles into ``cells/lna_core_routes.spice``, which every bench includes. The emit pin sits at the centre of a TopMetal2 strap over the row (98 pH before, 5.6 pH now), and the tank and vsw pins at Ctank's edge. L1 is the winding alone. The gain was re-mended for the low-gain mode's series switch: Ltank 2.5 nH with Ctank 32 um square, L1 0.60 nH and n 0.785. S21 at ss_bcs_cold, the weakest corner, is 11.91 dB on the extracted core.
+     - ``tests/test_routes.py`` (a bar against its hand value, a zero or negative size refused); the rebuilt check of ``signoff/lna_core.toml``; every row at every corner; ``runs/route_inductance.txt``; the re-centring search in ``runs/k_sweep_routes_k04.csv`` (``make recentre``).
+   * - V15
+     - Two tones at -30 dBm a tone give -0.63 dBm referred to Q1's collector current and -2.31 dBm at rf_out, so the input stage sets IIP3 and a low-gain mode that acts after Q1 gains under 2 dB of range.
+     - high
+     - The low-gain mode must act ahead of Q1's base-emitter junction or carry the signal round the core.
+     - Not built. The mode is open in ``signoff/pending`` (switched-gain) until its topology study and rows exist.
+   * - V16
+     - Five crossings that the configuration does not keep were run on the extracted core before the routes: S21 at least 11.99 dB, S11 at most -9.35 dB, NF at most 2.26 dB, mu at least 1.0997, loop margin at least 8.26 dB, VCE at most 1.287 V.
+     - checked, sound
+     - None needed. The transient at ss with bcs passives and 85 C ran for over 20 CPU-minutes, which V17 explains.
+     - ``runs/crossings.csv`` (``make crossings``) on the wired schematic with the routes; ``runs/tran_ss_bcs_hot.txt`` (``make tran-crossing``) on the extracted core.
+   * - V17
+     - With en low, Q1's collector (sense) and Q2's emitter were held only by junction leakage, which the op and tran benches hid with rshunt. At ss with bcs passives and 85 C the transient bench on the extracted core never left the off state within signoff's 30 minutes.
+     - high
+     - An sg13_hv nMOS (xsense_off) pulls sense to ground with en low, and no deck sets rshunt. The en-low benches use the KLU solver, because the default one stalled on the extracted core's en-low point with every HBT at zero current (``doc/failures.rst``).
+     - ``runs/tran_ss_bcs_hot.txt``; ``tests/test_decks.py`` fails a deck that sets rshunt; op bench supply current with en low at every corner.
+   * - W1
+     - Moving the iref pin below vcc with a pMOS mirror on vsw starves the beta-helper's node, which sits at two VBE plus the base resistors' drop (1.75 V at ss_cold, with vsw near 1.58 V).
+     - high
+     - The pin stays at two VBE, and the datasheet states its compliance: iref from a current source on a rail of at least 2.2 V.
+     - tran bench: iref pin voltage at every corner, in the datasheet.
+   * - W2
+     - The compression, model, loop and op decks built their own top level and would miss the routes and the gain switch.
+     - high
+     - The top level is composed once in ``cells/lna_top.spice``, its wired twin and the loop bench's variants, which ``cells/lna.spice`` includes inside its subcircuit and every deck at its own top level.
+     - ``tests/test_decks.py`` fails any deck that places the core, the routes, the transformer or the tank inductor by itself; every row at every corner.

@@ -31,7 +31,7 @@ Gain at slow transistors with fast passives
    At ss, 1.62 V and -40 C with bcs resistors and capacitors (hbt wcs), S21 was 9.75 dB and the transient gain 9.68 dB (``runs/crossings_before_mend.csv``). At a fixed bias current the gain follows Rload, and rsil is 14% low at bcs, while the lock's corners pair slow transistors with slow passives only. Rload was lengthened from 42 um to 58.8 um and L1 moved from 0.545 nH to 0.58 nH to re-centre the real-part match. S21 is now 11.48 dB at that crossing on the schematic with wire loads and 11.38 dB on the extracted core, and the crossing stays in ``signoff/ennead_front.toml`` as the corner ss_bcs_cold.
 
 Operating point with en low after the core split
-   Once the wire-load capacitors left lna_core, the op bench's en-low operating point stopped converging, because sense and Q2's emitter were then held only by junction leakage. The op and tran benches set rshunt to 1 Tohm, the size of gmin, so that every node has a DC path.
+   Once the wire-load capacitors left lna_core, the op bench's en-low operating point stopped converging, because sense and Q2's emitter were then held only by junction leakage. The op and tran benches set rshunt to 1 Tohm, the size of gmin, so that every node had a DC path. That option hid the fault from every bench, and the net is now held in the circuit (see "Nets held by leakage with en low").
 
 Probe paths that read zero
    After the split, sense, base and vcas are ports of the body and carry the core's net names (``xdut.xcore.sense``), not the body's inner names. A B-source that names a node that does not exist reads 0 V without an error, and the op bench's Q1 collector-emitter figure dropped out of the maximum silently. The probe paths were corrected, and a new path is checked by printing its value once.
@@ -53,3 +53,15 @@ Model levels that could not show a failing IIP3
 
 Layout builds racing in the temporary folder
    One CI run failed a layout fault because its build stopped with "SG13_dev has no PCell npn13G2". The kit's pcell library writes each preprocessed module (for example bondpad_code_pre.py) under a fixed name in the temporary folder and deletes it after loading, and signoff builds the two layout faults side by side, so one build deleted the file that the other was loading. ``make layout`` now gives each klayout its own temporary folder. Four builds side by side failed once in 24 before the change and none in 40 after it.
+
+Emitter route left out of every bench
+   Capacitance-only extraction sees no inductance, and the emit net ran about 184 um of Metal3 along Q1's row and 112 um of TopMetal2 to a pin at the core's left edge. By the bar formula of ``layout/routes.py`` that route was 98 pH, beside L1's 0.58 nH, and 0.12 nH at emit took 1.0 dB of S21 at tt on the extracted core. The tank and vsw routes to the right edge were 128 pH and 76 pH in series with the tank inductor. The emit pin now sits at the centre of a TopMetal2 strap over the whole row (5.6 pH), and the tank and vsw pins sit at Ctank's edge (under 5 pH each). The routes of all six RF pins are generated from the drawn rectangles into ``cells/lna_core_routes.spice``, which every bench includes through the composed top level. The old-geometry figures come from one run of the generator on the earlier layout, which is not kept.
+
+Gain margin with the routes in place
+   With the routes and the wire loads of the new extraction, S21 at slow transistors with fast passives and -40 C (ss_bcs_cold) was 11.36 dB on the wired schematic, 1.36 dB above the limit, where 1.5 dB must be kept for the low-gain mode's series switch. At a fixed bias current the gain follows Rtank, the parallel of Rload and the winding's loss resistance Q*w*L (230 ohm at 1.5 nH). Ltank was raised to 2.5 nH (383 ohm) and Ctank cut from 42 to 32 um square to hold the resonance. S21 at ss_bcs_cold is now 11.91 dB on the extracted core. Lengthening Rload gave more (12.6 dB at 66 um) but needed the tank side redrawn, and the IIP3 row pays as the gain rises.
+
+Nets held by leakage with en low
+   With en low, Q1's collector (sense) and Q2's emitter were held only by junction leakage. On the extracted core at ss with bcs passives and 85 C the transient bench never left the off state within signoff's 30 minutes. An sg13_hv nMOS (1 um by 0.45 um) driven by the enable inverter now pulls sense to ground with en low, and no bench sets rshunt. The same transient now ends in 273 s with the KLU solver (``runs/tran_ss_bcs_hot.txt``).
+
+En-low operating point stalled on the extracted core
+   After rshunt was removed, the op bench at ss with wcs passives, 1.98 V and 85 C did not finish in 30 minutes at two corners, and its first 20 ns did not finish in two minutes. Adding rshunt back did not help, while removing the sense pull-down or any one of three route inductors made the same deck finish in about 10 s, so no net was floating and the stall is numerical, with every HBT at zero current. Skipping the first Newton solve (noopiter) mended those corners, but after the next change of L1 the same stall came back at ff, 1.98 V and 85 C. The op, tran and mirror_step benches now use the KLU solver, with which the op bench gives the same figures to four digits and takes 99 s for all six corners.

@@ -18,40 +18,44 @@ ennead-front is a 2.4 GHz ISM-band low-noise amplifier macro on IHP SG13G2 for a
                  gnd          gnd
 ```
 
+The drawn core (`lna_core`) holds every block but the inductors. The top level is composed once, in `cells/lna_top.spice`: the core, the series inductance and resistance of its six RF routes (`cells/lna_core_routes.spice`, generated from the drawn rectangles), the lumped transformer and the tank inductor. `cells/lna.spice` includes those instance lines inside its subcircuit, and every testbench includes them at its own top level, where signoff maps the core's inner nets to the extracted netlist.
+
 ## Results
 
-The datasheet (`doc/datasheet.rst`) gives every figure at every corner with its plots. Figures from one `signoff run signoff/ennead_front.toml`, which ends SIGNOFF PASS, on the extracted core (build/gds/lna_core.gds through signoff's capacitance-only extraction, with the lumped transformer and tank inductor), copied in `runs/signoff_extracted.csv`. The worst column covers the lock's five corners and the kept crossing ss_bcs_cold.
+The datasheet (`doc/datasheet.rst`) gives every figure at every corner with its plots. Figures from one `signoff run signoff/ennead_front.toml`, which ends SIGNOFF PASS, on the extracted core (build/gds/lna_core.gds through signoff's capacitance-only extraction) with the route inductance, the lumped transformer and the tank inductor, copied in `runs/signoff_extracted.csv`. The worst column covers the lock's five corners and the kept crossing ss_bcs_cold.
 
 | Row | Limit | tt | Worst | Worst corner | Source |
 |---|---|---|---|---|---|
-| S21 at 2.44 GHz | at least 10 dB | 13.94 dB | 11.38 dB | ss_bcs_cold | extracted, sp bench |
-| S11 over 2.40 to 2.4835 GHz | at most -8 dB | -11.67 dB | -9.59 dB | ss_hot | extracted, sp bench |
-| Noise figure at 2.44 GHz | at most 3.5 dB | 1.54 dB | 2.22 dB | ss_hot | extracted, noise bench |
-| mu, 0.1 to 20 GHz | at least 1.05 | 1.115 | 1.114 | ss_cold | extracted, stability bench |
-| TFD loop margin, 0.1 to 20 GHz | at least 6 dB | 10.10 dB | 8.75 dB | ff_cold | extracted, loop bench |
-| Transient gain after enable | at least 10 dB | 13.82 dB | 11.31 dB | ss_bcs_cold | extracted, tran bench |
-| Supply power | at most 50 mW | 42.3 mW | | tt only | extracted, tran bench |
+| S21 at 2.44 GHz | at least 10 dB | 14.49 dB | 11.75 dB | ss_bcs_cold | extracted, sp bench |
+| S11 over 2.40 to 2.4835 GHz | at most -8 dB | -11.97 dB | -10.02 dB | ss_hot | extracted, sp bench |
+| Noise figure at 2.44 GHz | at most 3.5 dB | 1.52 dB | 2.15 dB | ss_hot | extracted, noise bench |
+| mu, 0.1 to 20 GHz | at least 1.05 | 1.116 | 1.114 | ss_cold | extracted, stability bench |
+| TFD loop margin, 0.1 to 20 GHz | at least 6 dB | 10.13 dB | 8.80 dB | ff_cold | extracted, loop bench |
+| Transient gain after enable | at least 10 dB | 14.38 dB | 11.67 dB | ss_bcs_cold | extracted, tran bench |
+| Supply power | at most 50 mW | 42.1 mW | | tt only | extracted, tran bench |
 | Largest DC collector-emitter voltage, 1.98 V and 85 C | at most 1.4 V | | 1.287 V | ss_bcs_cold | extracted, op bench |
-| S21, 20 mismatch samples | at least 10 dB | 13.58 dB least | | tt | extracted, sp bench |
-| S11, 20 mismatch samples | at most -8 dB | -11.30 dB worst | | tt | extracted, sp bench |
-| Noise figure, stretch | at most 2.8 dB | 1.54 dB | | tt only | extracted, noise bench |
-| Input 1 dB compression, stretch | at least -18 dBm | -13.89 dBm | | tt only | schematic with wire loads, compression bench |
-| IIP3 at 2.440/2.441 GHz | at least -8 dBm | -2.02 dBm | -4.66 dBm | ss_hot | model fitted on the schematic with wire loads, model bench |
-| Model S21 against transistors | at most 0.5 dB | 0.09 dB | 0.10 dB | ff_hot | model against extracted core, model bench |
+| S21, 20 mismatch samples | at least 10 dB | 14.14 dB least | | tt | extracted, sp bench |
+| S11, 20 mismatch samples | at most -8 dB | -11.50 dB worst | | tt | extracted, sp bench |
+| Noise figure, stretch | at most 2.8 dB | 1.52 dB | | tt only | extracted, noise bench |
+| Input 1 dB compression, stretch | at least -18 dBm | -14.36 dBm | | tt only | schematic with wire loads, compression bench |
+| IIP3 at 2.440/2.441 GHz | at least -8 dBm | -2.36 dBm | -5.43 dBm | ss_hot | model fitted on the schematic with wire loads, model bench |
+| Model S21 against transistors | at most 0.5 dB | 0.08 dB | 0.09 dB | ss_bcs_cold | model against extracted core, model bench |
 | Collector-emitter voltage with en low, own row | at most 1.4 V | | 0.164 V | ss_cold | extracted, op bench |
 | IIP3 fit window difference, own row | at most 0.2 dB | 0.001 dB | | tt only | schematic with wire loads, compression bench |
 | Mirror step overshoot, own row | at most 20% | 0.0% | 0.0% | every corner | extracted, mirror_step bench |
 
-The model bench fits the real-number model (`model/lna_model.sv`) at every corner. It measures the input bias network's time constant from a source step (14.1 ns at tt, 11.7 to 16.3 ns over the corners), drives the schematic with the wire loads of `cells/lna_core_wires.spice` at five levels from -36 to -21 dBm, each held for five time constants before its recorded 20 ns, fits a1 and a3 to the fundamental over whole cycles in two windows, and runs the model's two-tone testbench under Icarus. S21 and NF come from the extracted core. The model's IIP3 is -2.02 dBm at tt and -4.66 dBm at ss_hot, the worst corner. Two tones through the wired schematic at -30 dBm a tone give -2.31 dBm at tt and -4.26 dBm at ss_cold (`runs/two_tone.txt`, `make two-tone`), within 0.3 dB of the model there.
+S21 keeps 1.75 dB above its limit at the weakest corner, which leaves room for the series switch of the low-gain mode (about 0.45 dB). The routes and the gain re-mend moved every row by the amounts in `runs/route_inductance.txt`, which sets this run beside the last one before the routes (`runs/signoff_extracted_before_routes.csv`). S21 at ss_bcs_cold rose from 11.38 to 11.75 dB and the worst IIP3 fell from -4.66 to -5.43 dBm.
 
-The 13-level compression bench stays on the same schematic at tt. Its cubic fit reaches up to the 1 dB point, where the amplifier compresses faster than a cubic, so it gives a lower IIP3 of -4.65 dBm (`iip3_fit_dbm`), and -5.1 dBm at ff_hot_low, the worst of the crossings (`runs/crossings.csv`). The same sweep on the extracted core at tt gives a small-signal gain of 13.92 dB, P1dB -13.81 dBm and an IIP3 fit of -4.51 dBm (`runs/compression_extracted.txt`, `make compression-extracted`).
+The model bench fits the real-number model (`model/lna_model.sv`) at every corner. It measures the input bias network's time constant from a source step (14.2 ns at tt, 11.7 to 16.4 ns over the corners), drives the schematic with the wire loads of `cells/lna_core_wires.spice` at five levels from -36 to -21 dBm, each held for five time constants before its recorded 20 ns, fits a1 and a3 to the fundamental over whole cycles in two windows, and runs the model's two-tone testbench under Icarus. S21 and NF come from the extracted core. The model's IIP3 is -2.36 dBm at tt and -5.43 dBm at ss_hot, the worst corner. Two tones through the wired schematic at -30 dBm a tone give -2.50 dBm at tt and -4.56 dBm at ss_cold (`runs/two_tone.txt`, `make two-tone`), within 0.3 dB of the model there.
+
+The 13-level compression bench stays on the same schematic at tt. Its cubic fit reaches up to the 1 dB point, where the amplifier compresses faster than a cubic, so it gives a lower IIP3 of -4.78 dBm (`iip3_fit_dbm`), and -5.50 dBm at ff_hot_low, the worst of the crossings (`runs/crossings.csv`). The same sweep on the extracted core at tt gives a small-signal gain of 14.47 dB, P1dB -14.27 dBm and an IIP3 fit of -4.64 dBm (`runs/compression_extracted.txt`, `make compression-extracted`).
 
 The drawn core, from `signoff run signoff/lna_core.toml` (`runs/signoff_core.csv`), which ends SIGNOFF OPEN with only the LVS fault below open:
 
 | Figure | Value | Source |
 |---|---|---|
-| Area (lvs check) | 143,466 um2 (440 by 326 um) | extracted layout |
-| Wiring capacitance | 2,540 fF | extracted layout |
+| Area (lvs check) | 142,824 um2 (438 by 326 um) | extracted layout |
+| Wiring capacitance | 2,525 fF | extracted layout |
 | DRC errors (kit deck) | 0 | layout |
 | LVS | match | layout |
 | Largest distance to a contacted substrate tie (own row) | 17.8 um, at most 20 | layout, rules bench |
@@ -60,22 +64,39 @@ The drawn core, from `signoff run signoff/lna_core.toml` (`runs/signoff_core.csv
 
 The wire loads of the schematic-only wrapper are regenerated from the extracted core's capacitance on each net (`make wire-loads`). With them the schematic reads S21 0.10 dB above the extracted core at tt and the same S11 within 0.01 dB (`runs/wire_load_gap.txt`).
 
-The planted fault `tests/faults/buffer_sink_width.patch` draws the output buffer's sink at half its width, which leaves every stage biased. The model bench then reads an IIP3 of -9.47 dBm at ss_cold and -8.75 dBm at ss_hot, so the iip3 row fails, and -6.56, -2.59, -3.81 and -6.13 dBm at tt, ff_cold, ff_hot and ss_bcs_cold (`runs/fault_buffer_sink_width.csv`). The planted transformer-polarity fault fails S11 at every corner.
+The planted fault `tests/faults/buffer_sink_width.patch` draws the output buffer's sink at half its width, which leaves every stage biased. The model bench then reads an IIP3 of -10.31 dBm at ss_cold and -9.89 dBm at ss_hot, so the iip3 row fails, and -7.24, -2.90, -4.47 and -6.53 dBm at tt, ff_cold, ff_hot and ss_bcs_cold (`runs/fault_buffer_sink_width.csv`). The planted transformer-polarity fault fails S11 at every corner.
 
 Every open item of the specification, with its reason, is listed in `signoff/pending`, which CI prints. The reference device drawn with another emitter length still passes signoff's LVS, which compares npn13G2 devices by emitter count only, so the own row emitter_match catches that fault and the LVS fault stays open with a 'tool:' reason.
 
 ### Crossings
 
-Each block's shortest bench, and the compression fit, ran on the wired schematic at the crossings of the specification's ranges (`make crossings`, `runs/crossings.csv`). Before the gain mend, slow transistors with fast passives at -40 C gave S21 9.75 dB and a transient gain of 9.68 dB (`runs/crossings_before_mend.csv`), so that crossing is kept as the corner ss_bcs_cold. Supply power is a tt-only row, and the 51.3 mW at ff_wcs_hot is recorded beside it.
+Each block's shortest bench, and the compression fit, ran on the wired schematic with the routes at the crossings of the specification's ranges (`make crossings`, `runs/crossings.csv`). Before the first gain mend, slow transistors with fast passives at -40 C gave S21 9.75 dB and a transient gain of 9.68 dB (`runs/crossings_before_mend.csv`), so that crossing is kept as the corner ss_bcs_cold. Every row holds at every crossing. Supply power is a tt-only row, and the 51.1 mW at ff_wcs_hot is recorded beside it.
 
 | Crossing | S21 | S11 | NF | mu | Loop margin | IIP3 fit | P1dB |
 |---|---|---|---|---|---|---|---|
-| ss, 1.98 V, -40 C | 13.46 dB | -12.66 dB | 1.31 dB | 1.115 | 9.68 dB | -3.43 dBm | -12.73 dBm |
-| ff, 1.62 V, 85 C | 13.88 dB | -10.49 dB | 1.70 dB | 1.117 | 10.58 dB | -5.14 dBm | -14.60 dBm |
-| ss, bcs passives, -40 C | 11.48 dB | -10.21 dB | 1.45 dB | 1.126 | 11.68 dB | -4.40 dBm | -13.76 dBm |
-| ss, bcs passives, 85 C | 12.10 dB | -9.33 dB | 2.24 dB | 1.139 | 12.14 dB | -4.33 dBm | -13.78 dBm |
-| ff, wcs passives, -40 C | 14.93 dB | -13.20 dB | 1.00 dB | 1.102 | 8.15 dB | -4.24 dBm | -13.59 dBm |
-| ff, wcs passives, 85 C | 15.54 dB | -12.87 dB | 1.59 dB | 1.102 | 8.46 dB | -4.49 dBm | -13.77 dBm |
+| ss, 1.98 V, -40 C | 14.06 dB | -12.85 dB | 1.29 dB | 1.115 | 9.72 dB | -3.46 dBm | -13.21 dBm |
+| ff, 1.62 V, 85 C | 14.54 dB | -10.79 dB | 1.68 dB | 1.117 | 10.61 dB | -5.50 dBm | -15.10 dBm |
+| ss, bcs passives, -40 C | 11.86 dB | -10.33 dB | 1.44 dB | 1.126 | 11.71 dB | -4.34 dBm | -14.02 dBm |
+| ss, bcs passives, 85 C | 12.78 dB | -9.70 dB | 2.20 dB | 1.139 | 12.15 dB | -4.72 dBm | -14.31 dBm |
+| ff, wcs passives, -40 C | 15.50 dB | -13.03 dB | 0.99 dB | 1.102 | 8.20 dB | -4.18 dBm | -14.05 dBm |
+| ff, wcs passives, 85 C | 16.49 dB | -13.42 dB | 1.56 dB | 1.102 | 8.49 dB | -5.14 dBm | -14.56 dBm |
+
+### Routes and the gain re-mend
+
+Capacitance-only extraction sees no inductance, so the layout build computes each RF route's partial self-inductance and resistance from the rectangles it draws (`layout/routes.py`, the straight-bar formula with each metal's thickness and sheet resistance from the PDK's process file) and writes them into `cells/lna_core_routes.spice`. `make routes` copies the build's file there, and the rebuilt check of `signoff/lna_core.toml` fails when the committed file differs from the build's.
+
+| Route | Inductance | Resistance | Drawn |
+|---|---|---|---|
+| emit | 5.55 pH | 0.0095 ohm | TopMetal2 strap over Q1's row, pin at its centre |
+| fb | 2.02 pH | 0.0086 ohm | TopMetal2 over Cfb2's plates |
+| tank | 0.58 pH | 0.0024 ohm | TopMetal2 lead over Ctank's edge |
+| vsw | 4.72 pH | 0.0496 ohm | Metal5 tab and TopMetal2 lead beside it |
+| rf_in | 1.24 pH | 0.0030 ohm | TopMetal2 over Cin's plates |
+| rf_out | 14.33 pH | 0.391 ohm | Metal5 from Cout's plates |
+
+The emit route first ran along the row on Metal3 and to the core's left edge on TopMetal2, 98 pH by the same formula (one run on that layout, not kept), and 0.12 nH there took 1.0 dB of S21 at tt. The emit pin now sits at the centre of a TopMetal2 strap over the whole row, and the tank and vsw pins sit at Ctank's edge. L1 is the winding alone. The gain was then re-mended for the low-gain mode's series switch: the tank inductor went from 1.5 to 2.5 nH, whose loss resistance Q*w*L loads the tank less, with Ctank cut from 42 to 32 um square, and L1 and n moved to 0.60 nH and 0.785. `make recentre` searches L1 and n from the design before the routes on the worst S11 over the six corners (`runs/k_sweep_routes_k04.csv`). It settles at 0.626 nH and 0.768, with worst S11 -10.35 dB and worst S21 11.66 dB on the wired schematic. The design takes the point halfway, which keeps 0.2 dB more S21 at ss_bcs_cold for 0.4 dB less S11 margin at ss_hot.
+
+With en low, Q1's collector and Q2's emitter had no DC path but junction leakage, which stalled the transient at ss with bcs passives and 85 C. An sg13_hv nMOS driven by the enable inverter now pulls sense to ground with en low, and no testbench sets rshunt (`tests/test_decks.py`). The transient bench at that crossing, on the extracted core, now ends in 273 s with a transient gain of 12.59 dB and 36.0 mW (`runs/tran_ss_bcs_hot.txt`, `make tran-crossing`).
 
 ### k sweep
 
@@ -89,21 +110,21 @@ Each block's shortest bench, and the compression fit, ran on the wired schematic
 | rf_out | output | emitter-follower output into 50 ohm, DC blocked inside the core |
 | vcc | supply | 1.62 to 1.98 V |
 | gnd | supply | ground and substrate |
-| iref | input | 0.5 mA reference current sunk into the mirror; the pin sits at 1.46 to 1.75 V, above vcc at -40 C, so it must be fed from a higher rail |
-| en | input | static enable, high at vcc; low opens the supply header and sinks iref |
+| iref | input | 0.5 mA reference current sunk into the mirror; the pin sits at two VBE, 1.46 to 1.75 V, above vcc at -40 C, so it must be fed from a current source on a rail of at least 2.2 V |
+| en | input | static enable, high at vcc; low opens the supply header, sinks iref and pulls Q1's collector to ground |
 
-The transformer (L1 = 0.58 nH, n = 0.80, k = 0.4) and the tank inductor (1.5 nH) are lumped models with a series loss that gives Q = 10 at 2.44 GHz. They sit outside the drawn core.
+The transformer (L1 = 0.60 nH, n = 0.785, k = 0.4) and the tank inductor (2.5 nH) are lumped models with a series loss that gives Q = 10 at 2.44 GHz, each standing for its winding and its leads to the core's pins. They sit outside the drawn core and connect at emit and fb (the emit pin at the centre of Q1's row, fb at the left edge) and at tank and vsw (side by side at Ctank's edge).
 
 ## Layout of the sources
 
 | Folder | Contents |
 |---|---|
-| cells/ | hand-written SPICE, one block a file; `lna.spice` is the top level, `lna_core.spice` the drawn core, and `lna_wired.spice` the schematic-only top level with the wire loads of `lna_core_wires.spice`, which `layout/wire_loads.py` generates |
+| cells/ | hand-written SPICE, one block a file; `lna_top.spice` holds the top level's instance lines, which `lna.spice` and every testbench include, `lna_core.spice` is the drawn core, and `lna_wired.spice` with `lna_top_wired.spice` the schematic-only top level with the wire loads of `lna_core_wires.spice`; `lna_top_loop.spice` and its wired twin break the fb wire for the loop bench; `lna_core_wires.spice` and `lna_core_routes.spice` are generated |
 | benches/ | ngspice testbenches: op, sp, noise, stability, loop, mirror_step, tran, and the compression and model command benches |
 | measure/ | noise figure, stability factor, loop gain, mirror step, compression and model-fit measurements |
 | model/ | real-number SystemVerilog passband model and its self-checking Icarus testbench |
 | calc/ | design calculator for the transformer-feedback match |
-| layout/ | the core's layout script, its plot, the own rule measurements and the wire-load generator |
+| layout/ | the core's layout script, its plot, the own rule measurements, the route and the wire-load generators |
 | signoff/ | the two sign-off configurations, the locked limits and the open items |
 | runs/ | recorded runs and the scripts and commands that made them |
 | doc/ | datasheet with its plots and their script, design review table and design failures |
@@ -131,6 +152,10 @@ Recorded runs, too long or too specific for CI, each write their result under ru
 |---|---|
 | `make crossings` | `runs/crossings.csv` |
 | `make k-sweep` | `runs/k_sweep.csv`, `runs/k_sweep.png` |
+| `make recentre` | `runs/k_sweep_routes_k04.csv`, L1 and n searched on the worst S11 over the six corners with the routes in place |
+| `make routes` | `cells/lna_core_routes.spice`, from the layout build |
+| `make tran-crossing` | `runs/tran_ss_bcs_hot.txt`, the transient bench on the extracted core at ss with bcs passives and 85 C |
+| `make runs/route_inductance.txt` | the rows of the last sign-off run beside those before the routes |
 | `make wire-loads` | `cells/lna_core_wires.spice`, `runs/wire_load_gap.txt` |
 | `make compression-extracted` | `runs/compression_extracted.txt` |
 | `make two-tone` | `runs/two_tone.txt`, two tones through the wired schematic at tt and ss_cold |
