@@ -1,6 +1,5 @@
 PYTHON ?= python3
 CONFIG := signoff/ennead_front.toml
-CONFIGS := signoff/lna_core.toml $(CONFIG)
 RUNDIR := build/runs
 
 .PHONY: all check deps test signoff runs crossings compression-extracted wire-loads clean
@@ -13,9 +12,13 @@ deps:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# both configurations run whole, and either one's failure fails the target
+# both configurations run whole and side by side, the drawn core's log printed after the
+# macro's, and either one's failure fails the target
 signoff: layout
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	mkdir -p build
+	signoff run signoff/lna_core.toml > build/signoff_lna_core.log 2>&1 & core=$$!; \
+	  status=0; signoff run $(CONFIG) || status=1; \
+	  wait $$core || status=1; cat build/signoff_lna_core.log; exit $$status
 
 check: test model-test signoff
 
@@ -85,7 +88,7 @@ routes: layout
 layout-plot: layout
 	$(PYTHON) layout/plot_layout.py
 
-# the passband model against its testbench: the typical set must pass and both faulty sets must fail
+# the passband model against its testbench: the typical set must pass and the faulty sets must fail
 MODEL_BUILD := build/model
 
 .PHONY: model-test
@@ -95,7 +98,7 @@ model-test:
 	vvp -n $(MODEL_BUILD)/lna_model_tb.vvp +params=tests/cases/model_typical.params > $(MODEL_BUILD)/model_typical.log; \
 	  status=$$?; cat $(MODEL_BUILD)/model_typical.log; \
 	  test $$status -eq 0 && tail -n 1 $(MODEL_BUILD)/model_typical.log | grep -qx 'lna_model_tb: PASS'
-	for case in model_a3_positive model_missing_a3; do \
+	for case in model_a3_positive model_missing_a3 model_no_low_gain; do \
 	  if vvp -n $(MODEL_BUILD)/lna_model_tb.vvp +params=tests/cases/$$case.params > $(MODEL_BUILD)/$$case.log 2>&1; then \
 	    echo "$$case passed and must fail"; exit 1; \
 	  fi; \
@@ -140,3 +143,12 @@ tran-crossing: layout
 # rows before and after the routes, from the two recorded signoff runs
 runs/route_inductance.txt: runs/signoff_extracted_before_routes.csv runs/signoff_extracted.csv cells/lna_core_routes.spice
 	$(PYTHON) runs/route_inductance.py
+
+# the low-gain topologies compared at tt on the wired schematic, through the project's benches
+.PHONY: low-gain-study lmatch-sweep
+low-gain-study:
+	$(PYTHON) runs/low_gain_study.py
+
+# high-gain S11, S21 and loop margin against the gain switch's permanent shunt inductor
+lmatch-sweep:
+	$(PYTHON) runs/lmatch_sweep.py

@@ -10,7 +10,7 @@ bench_fail() {
 write_includes() {
     cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" .
     { cat "$SIGNOFF_HEADER"; echo ".option reltol=1e-4"; } > corner.spice
-    local parts="cells/lna_core_routes.spice cells/tfd_transformer.spice cells/tank_inductor.spice benches/supplies.spice"
+    local parts="cells/gain_switch.spice cells/lna_core_routes.spice cells/tfd_transformer.spice cells/tank_inductor.spice benches/supplies.spice"
     { for file in cells/lna_core_wired.spice $parts cells/lna_top_wired.spice; do
           echo ".include $root/$file"; done; } > wired.spice
     { echo ".include $SIGNOFF_NETLIST"

@@ -5,6 +5,8 @@ ennead-front small-signal gain of the configuration's core at 2.44 GHz, beside t
 
 ven en_drive 0 {vdd}
 ren en_drive en 1k
+vgain gain_drive 0 {vdd}
+rgain gain_drive gain 1k
 
 vsrc src 0 dc 0 ac 1
 rsource src rf_in 50

@@ -5,6 +5,8 @@ ennead-front tfd loop return ratio by double injection at the secondary
 
 ven en_drive 0 {vdd}
 ren en_drive en 1k
+vgain gain_drive 0 {vdd}
+rgain gain_drive gain 1k
 
 vsrc src 0 dc 0
 rsource src rf_in 50

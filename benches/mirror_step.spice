@@ -6,6 +6,8 @@ ennead-front beta-helper mirror: supply current after a +5% step of iref
 * en low for 20 ns, then a 1 ns edge
 ven en_drive 0 pwl(0 0 20n 0 21n {vdd})
 ren en_drive en 1k
+vgain gain_drive 0 {vdd}
+rgain gain_drive gain 1k
 
 * 25 uA more into iref from 600 ns, with a 1 ns edge
 vstep step_drive 0 pwl(0 0 600n 0 601n 1)

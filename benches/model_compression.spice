@@ -6,6 +6,8 @@ ennead-front model fit: five single-tone levels at 2.44 GHz
 
 ven en_drive 0 {vdd}
 ren en_drive en 1k
+vgain gain_drive 0 {vdd}
+rgain gain_drive gain 1k
 
 .param freq=2.44g
 .param emf=20m

@@ -5,6 +5,8 @@ ennead-front input bias network: base after a small step of the source's dc leve
 
 ven en_drive 0 {vdd}
 ren en_drive en 1k
+vgain gain_drive 0 {vdd}
+rgain gain_drive gain 1k
 
 * 10 mV of emf from 5 ns, with a 200 ps edge
 vsrc src 0 dc 0 pwl(0 0 5n 0 5.2n 10m)

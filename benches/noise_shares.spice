@@ -8,6 +8,8 @@ ennead-front noise at 2.44 GHz with each device's share, schematic only
 
 ven en_drive 0 {vdd}
 ren en_drive en 1k
+vgain gain_drive 0 {vdd}
+rgain gain_drive gain 1k
 
 * the source resistor is at the circuit's temperature; noise_figure.py refers it to 290 K
 vsrc src 0 dc 0 ac 1

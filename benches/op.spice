@@ -6,6 +6,8 @@ ennead-front bias, with en low and then high, from the settled ends of one trans
 * en low for 1 us, then a 1 ns edge
 ven en_drive 0 pwl(0 0 1u 0 1.001u {vdd})
 ren en_drive en 1k
+vgain gain_drive 0 {vdd}
+rgain gain_drive gain 1k
 
 vsrc src 0 dc 0
 rsource src rf_in 50

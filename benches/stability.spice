@@ -5,6 +5,8 @@ ennead-front two-port from 0.1 to 20 GHz for mu
 
 ven en_drive 0 {vdd}
 ren en_drive en 1k
+vgain gain_drive 0 {vdd}
+rgain gain_drive gain 1k
 
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rf_out 0 dc 0 ac 1 portnum 2 z0 50

@@ -6,6 +6,8 @@ ennead-front whole circuit: en rises, then a -30 dBm tone at 2.44 GHz
 * en low for 20 ns, then a 1 ns edge
 ven en_drive 0 pwl(0 0 20n 0 21n {vdd})
 ren en_drive en 1k
+vgain gain_drive 0 {vdd}
+rgain gain_drive gain 1k
 
 * -30 dBm available from 50 ohm, 20 mV peak emf
 .param freq=2.44g

@@ -2,7 +2,8 @@
 .include lna_core_routes.spice
 .include tfd_transformer.spice
 .include tank_inductor.spice
+.include gain_switch.spice
 
-.subckt lna rf_in rf_out vcc gnd iref en
+.subckt lna rf_in rf_out vcc gnd iref en gain
 .include lna_top.spice
 .ends lna

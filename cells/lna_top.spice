@@ -1,6 +1,7 @@
 * instance lines of the macro, included inside .subckt lna and at each deck's top level,
 * where signoff maps probes of the core's inner nets to the extracted netlist
-xcore core_rf_in core_rf_out vcc gnd iref en core_emit core_fb core_tank core_vsw lna_core
+xswitch rf_in rf_out vcc gnd en gain en_core gain_switch
+xcore core_rf_in core_rf_out vcc gnd iref en_core core_emit core_fb core_tank core_vsw lna_core
 xroutes rf_in rf_out emit fb tank vsw core_rf_in core_rf_out core_emit core_fb core_tank core_vsw lna_core_routes
 xtransformer emit fb gnd tfd_transformer
 xltank tank vsw tank_inductor

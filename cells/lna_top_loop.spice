@@ -1,6 +1,7 @@
 * the instance lines of cells/lna_top.spice with the fb wire broken between the route
 * (fb_drive) and the secondary (fb_secondary), for the loop bench's probes
-xcore core_rf_in core_rf_out vcc gnd iref en core_emit core_fb core_tank core_vsw lna_core
+xswitch rf_in rf_out vcc gnd en gain en_core gain_switch
+xcore core_rf_in core_rf_out vcc gnd iref en_core core_emit core_fb core_tank core_vsw lna_core
 xroutes rf_in rf_out emit fb_drive tank vsw core_rf_in core_rf_out core_emit core_fb core_tank core_vsw lna_core_routes
 xtransformer emit fb_secondary gnd tfd_transformer
 xltank tank vsw tank_inductor

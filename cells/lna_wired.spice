@@ -2,8 +2,9 @@
 .include lna_core_routes.spice
 .include tfd_transformer.spice
 .include tank_inductor.spice
+.include gain_switch.spice
 
 * schematic only: the top level with the core's estimated wire loads
-.subckt lna_wired rf_in rf_out vcc gnd iref en
+.subckt lna_wired rf_in rf_out vcc gnd iref en gain
 .include lna_top_wired.spice
 .ends lna_wired

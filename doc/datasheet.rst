@@ -1,7 +1,7 @@
 ennead-front datasheet
 ======================
 
-ennead-front is a low-noise amplifier macro for the 2.4 GHz ISM band (2.40 to 2.4835 GHz) on IHP SG13G2. An npn13G2 common-emitter input stage (Q1) with a common-base cascode (Q2) drives a resistively loaded LC tank, and an emitter follower (Q6) buffers the tank into 50 ohm. The input is matched by transformer-feedback degeneration as described in "Concept of Transformer-Feedback Degeneration of Low-Noise Amplifiers" (Tasic, Serdijn and Long), Sections 2.3 and 3.2. The transformer primary (L1) is placed in Q1's emitter, and a feedback emitter follower (Q3), AC-coupled from Q1's collector, drives the secondary (L2). The feedback cancels the input reactance, so the input needs no series base inductor.
+ennead-front is a low-noise amplifier macro for the 2.4 GHz ISM band (2.40 to 2.4835 GHz) on IHP SG13G2, with a switched low-gain mode (see Low-gain mode). An npn13G2 common-emitter input stage (Q1) with a common-base cascode (Q2) drives a resistively loaded LC tank, and an emitter follower (Q6) buffers the tank into 50 ohm. The input is matched by transformer-feedback degeneration as described in "Concept of Transformer-Feedback Degeneration of Low-Noise Amplifiers" (Tasic, Serdijn and Long), Sections 2.3 and 3.2. The transformer primary (L1) is placed in Q1's emitter, and a feedback emitter follower (Q3), AC-coupled from Q1's collector, drives the secondary (L2). The feedback cancels the input reactance, so the input needs no series base inductor.
 
 A beta-helper current mirror sets Q1's bias at 24 times iref through an rppd base resistor (Rb). A pMOS header switches the supply of the core (vsw), and the cascode base is held by a decoupled rppd divider. With en low an nMOS pulls Q1's collector to ground, so that no net of the core is left to junction leakage. The transformer (L1 = 0.60 nH, n = 0.785, k = 0.4) and the tank inductor (Ltank = 2.5 nH) are lumped models with Q = 10 at 2.44 GHz, each standing for its winding and its leads to the core's pins, and are connected outside the drawn core. The routes inside the core from the devices to the emit, fb, tank, vsw, rf_in and rf_out pins are simulated as series inductors and resistors computed from the drawn rectangles (see Routes).
 
@@ -65,7 +65,11 @@ Pins
    * - en
      - input
      - Metal1
-     - Static enable, high at vcc. Low opens the supply header and sinks iref to ground.
+     - Static enable, high at vcc. Low opens the supply header, sinks iref to ground and opens every switch of the gain switch.
+   * - gain
+     - input
+     - not drawn
+     - Static mode, vcc for high gain and ground for low gain (see Low-gain mode). A pin of the gain switch, which is not drawn yet.
    * - emit
      - analog
      - TopMetal2
@@ -193,6 +197,8 @@ Characteristics
 ---------------
 
 Each figure names its source (model, schematic or extracted layout) and the run that made it. The runs are listed under Records. A dash means that the figure is not run at that corner.
+
+The tables of this section come from the last signoff run before the gain switch was added (``runs/signoff_extracted_before_mode.csv`` and the corner figures of that run). With the gain switch in place every row is still met: the high-gain S21, S11, NF, mu, IIP3 and power at every corner are those of the table under Low-gain mode, and every row's figure is in ``runs/signoff_extracted.csv``. The gain switch moved S21 by -0.31 to -0.38 dB, the noise figure by +0.13 dB at tt, and the loop margin to 7.36 dB at ff_hot, its weakest corner.
 
 .. list-table::
    :header-rows: 1
@@ -446,6 +452,82 @@ IIP3 is the model's figure. At each corner the model bench measures the input bi
 The IIP3 of the cubic fit in the table above comes from the 13-level compression sweep, whose fit reaches up to the 1 dB point, and so reads lower than the model's. The same sweep on the extracted core at tt gives P1dB -14.27 dBm and an IIP3 fit of -4.64 dBm (``runs/compression_extracted.txt``).
 
 The core occupies 142,824 um2, a bounding box of 438 by 326 um, without the transformer and the tank inductor.
+
+Low-gain mode
+-------------
+
+A static pin, gain, selects the mode: vcc for high gain and ground for low gain. In low gain the core is off, and the gain switch carries the signal from rf_in to rf_out through a 230 um sg13_hv nMOS, whose on-resistance and the dead buffer's Rsink and Rterm behind Cout form the pad. A 3.0 nH shunt inductor, switched in by a 280 um nMOS, and the permanent 12 nH lmatch tune out the core's input, about 1.6 pF with the core off. No switch sits in the high-gain path, and lmatch cancels the off switches' capacitance there. The core's enable is en AND gain and the switches' enable is en AND NOT gain, so with en low everything is off in both modes. Every switch channel is DC-blocked by cap_cmim and set through rppd resistors, at ground where the switch is on and at vcc where it is off, and every gate is driven through 20 kohm. The gain switch is not drawn yet and is simulated as a schematic with estimated wire loads, its inductors as lumped models with Q = 10.
+
+The figures below come from the signoff run of ``runs/signoff_extracted.csv``. S21, S11, NF, mu and the supply currents are from the extracted core, high-gain IIP3 is the model's, and low-gain IIP3, the compression sweep and the settling come from command benches on the schematic with estimated wire loads, which print S21 in both modes on both netlists (within 0.1 dB at tt). Settling is the time after an edge of gain until the output tone, -30 dBm in, stays within 0.5 dB of its settled amplitude. Power is from vcc in the settled segments of the same transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 high / low (dB)
+     - Step (dB)
+     - S11 high / low (dB)
+     - NF high / low (dB)
+     - mu high / low
+     - IIP3 high / low (dBm)
+     - Power high / low
+     - Settling fall / rise (ns)
+   * - tt
+     - 14.12 / -5.56
+     - 19.68
+     - -13.00 / -12.50
+     - 1.65 / 5.20
+     - 1.125 / 1.097
+     - -1.74 / 29.40
+     - 42.1 mW / 63 nW
+     - 270 / 107
+   * - ss_cold
+     - 13.03 / -5.38
+     - 18.41
+     - -12.97 / -11.58
+     - 1.44 / 4.33
+     - 1.124 / 1.098
+     - -4.26 / 26.88
+     - 31.6 mW / 18 nW
+     - 365 / 123
+   * - ss_hot
+     - 13.46 / -6.46
+     - 19.92
+     - -10.00 / -11.31
+     - 2.29 / 6.81
+     - 1.138 / 1.115
+     - -4.92 / 25.08
+     - 34.0 mW / 13 nW
+     - 480 / 111
+   * - ff_cold
+     - 13.34 / -5.04
+     - 18.38
+     - -12.77 / -13.44
+     - 1.20 / 3.84
+     - 1.125 / 1.090
+     - 1.55 / 32.72
+     - 50.7 mW / 82 nW
+     - 156 / 115
+   * - ff_hot
+     - 14.69 / -5.84
+     - 20.54
+     - -13.05 / -12.94
+     - 1.80 / 5.97
+     - 1.125 / 1.098
+     - 0.42 / 30.68
+     - 55.2 mW / 82 nW
+     - 209 / 115
+   * - ss_bcs_cold
+     - 11.45 / -5.90
+     - 17.35
+     - -11.75 / -12.31
+     - 1.55 / 4.72
+     - 1.133 / 1.098
+     - -1.89 / 26.53
+     - 33.1 mW / 55 nW
+     - 283 / 102
+
+No corner compresses by 1 dB in low gain up to +5 dBm, the top of the sweep, so the input 1 dB compression point is above +5 dBm. With en low the vcc current is at most 0.084 uA in either state of gain, and in low gain no npn13G2 sees more than 0.164 V collector to emitter (both at 1.98 V and 85 C). The model's low-gain gain lies within 0.001 dB of the low-gain S21.
 
 Curves
 ------

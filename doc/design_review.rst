@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed against the specification by hand calculation before any circuit was drawn. A second reading of the architecture added cases E1 and E2, and the first simulations of the circuit added D1 to D4. The first cut was then run at its corners and at the crossings of the specification's ranges, and the plan for the drawn core and the model was read again, which added V1 to V13. The drawn core was then run again, with route inductance and held-out crossings, which added V14 to V17, and the plan for the low-gain mode was read against it, which added W1 and W2 (W3 to W6 belong to the mode itself). Each finding below gives its failing case, its severity, the fix, and the run or test that covers it. Figures come from the schematic with estimated wire loads unless a row says otherwise.
+The architecture was reviewed against the specification by hand calculation before any circuit was drawn. A second reading of the architecture added cases E1 and E2, and the first simulations of the circuit added D1 to D4. The first cut was then run at its corners and at the crossings of the specification's ranges, and the plan for the drawn core and the model was read again, which added V1 to V13. The drawn core was then run again, with route inductance and held-out crossings, which added V14 to V17, and the plan for the low-gain mode was read against it, which added W1 to W6. The routes were then run with a lumped stand-in for the gain switch, which added V18 and V19. Each finding below gives its failing case, its severity, the fix, and the run or test that covers it. Figures come from the schematic with estimated wire loads unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -160,13 +160,13 @@ The architecture was reviewed against the specification by hand calculation befo
    * - V14
      - Capacitance-only extraction sees no inductance. The emit route (184 um of Metal3 along Q1's row, 112 um of TopMetal2 to the left edge) was about 0.1 nH beside L1's 0.58 nH, and 0.12 nH at emit took 1.0 dB of S21 at tt and 1.2 dB at ff_cold on the extracted core.
      - high
-     - ``layout/routes.py`` computes each RF route's partial self-inductance and resistance from the drawn rectangles into ``cells/lna_core_routes.spice``, which every bench includes. The emit pin sits at the centre of a TopMetal2 strap over the row (98 pH before, 5.6 pH now), and the tank and vsw pins at Ctank's edge. L1 is the winding alone. The gain was re-mended for the low-gain mode's series switch: Ltank 2.5 nH with Ctank 32 um square, L1 0.60 nH and n 0.785. S21 at ss_bcs_cold, the weakest corner, is 11.91 dB on the extracted core.
+     - ``layout/routes.py`` computes each RF route's partial self-inductance and resistance from the drawn rectangles into ``cells/lna_core_routes.spice``, which every bench includes. The emit pin sits at the centre of a TopMetal2 strap over the row (98 pH before, 5.6 pH now), and the tank and vsw pins at Ctank's edge. L1 is the winding alone. The gain was re-mended for the low-gain mode's switch: Ltank 2.5 nH with Ctank 32 um square, L1 0.60 nH and n 0.785. S21 at ss_bcs_cold, the weakest corner, was 11.75 dB on the extracted core before the gain switch and is 11.45 dB with it.
      - ``tests/test_routes.py`` (a bar against its hand value, a zero or negative size refused); the rebuilt check of ``signoff/lna_core.toml``; every row at every corner; ``runs/route_inductance.txt``; the re-centring search in ``runs/k_sweep_routes_k04.csv`` (``make recentre``).
    * - V15
      - Two tones at -30 dBm a tone give -0.63 dBm referred to Q1's collector current and -2.31 dBm at rf_out, so the input stage sets IIP3 and a low-gain mode that acts after Q1 gains under 2 dB of range.
      - high
-     - The low-gain mode must act ahead of Q1's base-emitter junction or carry the signal round the core.
-     - Not built. The mode is open in ``signoff/pending`` (switched-gain) until its topology study and rows exist.
+     - The low-gain mode carries the signal round the core, which is off in low gain: a bypass switch joins rf_in to rf_out, and a switched shunt inductor tunes out the core's input. Low-gain IIP3 is 25.08 dBm at the worst corner (ss_hot).
+     - ``runs/low_gain_study.csv`` (``make low-gain-study``): the pi-pad ahead of the core, the series switch and the built form at tt; the iip3_low row (two_tone_low bench) at every corner.
    * - V16
      - Five crossings that the configuration does not keep were run on the extracted core before the routes: S21 at least 11.99 dB, S11 at most -9.35 dB, NF at most 2.26 dB, mu at least 1.0997, loop margin at least 8.26 dB, VCE at most 1.287 V.
      - checked, sound
@@ -187,3 +187,34 @@ The architecture was reviewed against the specification by hand calculation befo
      - high
      - The top level is composed once in ``cells/lna_top.spice``, its wired twin and the loop bench's variants, which ``cells/lna.spice`` includes inside its subcircuit and every deck at its own top level.
      - ``tests/test_decks.py`` fails any deck that places the core, the routes, the transformer or the tank inductor by itself; every row at every corner.
+
+   * - W3
+     - A switch in the RF path, sized for a few ohms with its gate at AC ground, puts 1.3 to 2 pF at rf_in, which can't be matched in both modes.
+     - high
+     - No switch sits in the high-gain path. The bypass (230 um) and shunt (280 um) switches are off in high gain, each gate driven through a 20 kohm rppd resistor so that the channel capacitance floats, and each built of four wide fingers, since the kit's bulk network makes narrow fingers lossy. Their remaining capacitance is cancelled by the permanent shunt inductor lmatch. High-gain NF at tt is 1.65 dB on the extracted core, 0.11 dB above the 1.54 dB before the routes.
+     - s11 and s11_low rows at every corner (sp bench); nf at tt; ``runs/low_gain_study.csv``; ``runs/lmatch_sweep.csv``.
+   * - W4
+     - Switch channels at DC ground and gates no lower than ground let an off switch conduct from about +1 dBm, and n+ junctions clip near -0.5 V.
+     - high
+     - In low gain no switch is off: the bypass and shunt switches are on and the core is off, so no off channel sees the low-gain input. Every switch's channel is DC-blocked by cap_cmim at the RF ports and set through rppd resistors, at ground where the switch is on and at vcc where it is off (high gain, or en low). Up to +5 dBm the low-gain gain moves by at most 0.07 dB, and the output's peaks stay symmetric within 4% on the extracted core.
+     - p1db_low row (tone_sweep_low bench) at every corner; ``runs/low_gain_transients_extracted.txt``.
+   * - W5
+     - A cubic fit of a nearly linear bypass reads noise, and a switch turning on is no cubic.
+     - medium
+     - Low-gain linearity is measured on transistors: two tones at 2.440 and 2.460 GHz, -10 dBm a tone, over whole 50 ns beat periods (iip3_low, with the difference between two beat periods as its own row), and a single tone stepped to +5 dBm (p1db_low). The model's low-gain a3 comes from the same kind of two-tone run, with its sign from the IM3 phase.
+     - iip3_low, iip3_low_window and p1db_low rows at every corner; the model bench and its testbench in both modes; ``tests/test_two_tone.py``, ``tests/test_tone_sweep.py``.
+   * - W6
+     - The core's enable driven from gain alone leaves the core on with en low and gain high.
+     - medium
+     - An sg13_hv NAND and inverter make the core's enable en AND gain. A first cut drove the switches from gain alone, which left the bypass passing signal with en low and gain low; an inverter and a NOR now make the switches' enable en AND NOT gain (``doc/failures.rst``).
+     - idd_off row (op_low bench, en low with gain high and low, 1.98 V and 85 C) at every corner, at most 0.084 uA; the model testbench checks that en low gives 0 in both modes.
+   * - V18
+     - A lumped stand-in for a series switch at rf_in (5 ohm, 0.3 pF) cost 0.8 dB of S21 at ss_bcs_cold and left S11 at -8.91 dB at ff_cold.
+     - high
+     - No series switch. With the gain switch in place S21 fell by 0.31 to 0.38 dB at every corner (11.45 dB at ss_bcs_cold) and S11 improved at every corner (-10.00 dB at ss_hot, the worst).
+     - s21 and s11 rows at every corner against ``runs/signoff_extracted_before_mode.csv``; the crossings rerun in both modes (``runs/crossings.csv``).
+   * - V19
+     - V14 and a failure note repeated S21 at ss_bcs_cold as 11.91 dB, a figure of an earlier run.
+     - low
+     - Both now give the figures of the named runs.
+     - Read against ``runs/signoff_extracted.csv``.

@@ -58,10 +58,25 @@ Emitter route left out of every bench
    Capacitance-only extraction sees no inductance, and the emit net ran about 184 um of Metal3 along Q1's row and 112 um of TopMetal2 to a pin at the core's left edge. By the bar formula of ``layout/routes.py`` that route was 98 pH, beside L1's 0.58 nH, and 0.12 nH at emit took 1.0 dB of S21 at tt on the extracted core. The tank and vsw routes to the right edge were 128 pH and 76 pH in series with the tank inductor. The emit pin now sits at the centre of a TopMetal2 strap over the whole row (5.6 pH), and the tank and vsw pins sit at Ctank's edge (under 5 pH each). The routes of all six RF pins are generated from the drawn rectangles into ``cells/lna_core_routes.spice``, which every bench includes through the composed top level. The old-geometry figures come from one run of the generator on the earlier layout, which is not kept.
 
 Gain margin with the routes in place
-   With the routes and the wire loads of the new extraction, S21 at slow transistors with fast passives and -40 C (ss_bcs_cold) was 11.36 dB on the wired schematic, 1.36 dB above the limit, where 1.5 dB must be kept for the low-gain mode's series switch. At a fixed bias current the gain follows Rtank, the parallel of Rload and the winding's loss resistance Q*w*L (230 ohm at 1.5 nH). Ltank was raised to 2.5 nH (383 ohm) and Ctank cut from 42 to 32 um square to hold the resonance. S21 at ss_bcs_cold is now 11.91 dB on the extracted core. Lengthening Rload gave more (12.6 dB at 66 um) but needed the tank side redrawn, and the IIP3 row pays as the gain rises.
+   With the routes and the wire loads of the new extraction, S21 at slow transistors with fast passives and -40 C (ss_bcs_cold) was 11.36 dB on the wired schematic, 1.36 dB above the limit, where 1.5 dB must be kept for the low-gain mode's series switch. At a fixed bias current the gain follows Rtank, the parallel of Rload and the winding's loss resistance Q*w*L (230 ohm at 1.5 nH). Ltank was raised to 2.5 nH (383 ohm) and Ctank cut from 42 to 32 um square to hold the resonance. S21 at ss_bcs_cold was then 11.75 dB on the extracted core (``runs/signoff_extracted_before_mode.csv``). Lengthening Rload gave more (12.6 dB at 66 um) but needed the tank side redrawn, and the IIP3 row pays as the gain rises.
 
 Nets held by leakage with en low
    With en low, Q1's collector (sense) and Q2's emitter were held only by junction leakage. On the extracted core at ss with bcs passives and 85 C the transient bench never left the off state within signoff's 30 minutes. An sg13_hv nMOS (1 um by 0.45 um) driven by the enable inverter now pulls sense to ground with en low, and no bench sets rshunt. The same transient now ends in 273 s with the KLU solver (``runs/tran_ss_bcs_hot.txt``).
 
 En-low operating point stalled on the extracted core
    After rshunt was removed, the op bench at ss with wcs passives, 1.98 V and 85 C did not finish in 30 minutes at two corners, and its first 20 ns did not finish in two minutes. Adding rshunt back did not help, while removing the sense pull-down or any one of three route inductors made the same deck finish in about 10 s, so no net was floating and the stall is numerical, with every HBT at zero current. Skipping the first Newton solve (noopiter) mended those corners, but after the next change of L1 the same stall came back at ff, 1.98 V and 85 C. The op, tran and mirror_step benches now use the KLU solver, with which the op bench gives the same figures to four digits and takes 99 s for all six corners.
+
+Series switch in the high-gain path
+   The first gain switch placed a 500 um sg13_hv nMOS in series between rf_in and the core, with a bypass and the core off in low gain (topology (B) of ``runs/low_gain_study.csv``). It raised the high-gain noise figure at tt from 1.51 to 2.59 dB on the wired schematic, against 0.5 dB allowed. The on-resistance (4.6 ohm) accounts for about 0.4 dB. The rest comes from the kit's bulk network, whose resistance grows as 0.002·ng/w and turns the channel's capacitance to the substrate into a loss at 2.44 GHz when the switch has many narrow fingers. The high-gain path now has no switch. In low gain the core's input, about 1.6 pF behind Cin with the core off, is tuned out by a switched shunt inductor, and every switch is drawn with four wide fingers. The high-gain noise figure at tt is 1.64 dB on the same schematic.
+
+Switch loads at rf_in and the high-gain match
+   The off bypass switch and the off shunt-inductor branch add about 0.1 to 0.15 pF at rf_in. The core's input is already capacitive and low in resistance at the band's low edge, so S11 fell to -8.64 dB at ss_hot and -8.41 dB at ss_bcs_cold (``runs/lmatch_sweep.csv``, 1000 nH). Moving L1 and n could not hold both ss_hot and ff_cold. A permanent shunt inductor (lmatch) at rf_in now cancels that capacitance and centres the match, and it also forms part of the low-gain tank.
+
+Loop margin against lmatch
+   With lmatch at 7 nH, S11 was -10.65 dB or better at every corner, but the TFD loop margin at ff_hot fell from 8.78 to 6.09 dB, because the inductor lowers the source impedance that the loop sees near 1.2 GHz (``runs/lmatch_sweep.csv``). lmatch is 12 nH, which leaves 7.22 dB of loop margin at ff_hot and S11 of -9.94 dB at ss_hot on the wired schematic.
+
+Bypass left on with en low
+   The bypass and shunt switches were driven from gain alone, so with en low and gain low the signal still passed at the low-gain S21. The switches' enable is now en AND NOT gain, from an inverter on en and a NOR, and with en low every switch opens and every channel is raised, as in high gain.
+
+High-gain operating point and the order of the deck
+   With the gain switch in place, the extracted core's high-gain operating point in the model's small-signal deck failed every gmin and source step, and ngspice fell back to a transient operating point, which the bench rejects. The same circuit with the macro placed after the deck's sources, the order that signoff writes into its own decks, converges at every corner. The model's small-signal deck now includes the netlist after its sources.

@@ -2,6 +2,8 @@ import math
 import os
 import sys
 
+import numpy as np
+
 
 class MeasureError(Exception):
     pass
@@ -41,3 +43,35 @@ def report(tool, compute):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def read_columns(path, columns):
+    """Columns of wrdata with wr_vecnames and wr_singlescale, by their header names."""
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = handle.read().splitlines()
+    except (OSError, UnicodeDecodeError) as err:
+        raise MeasureError(f"cannot read {path}: {err}") from None
+
+    lines = [(number, line.split()) for number, line in enumerate(lines, start=1)
+             if line.strip() and not line.lstrip().startswith("#")]
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+
+    number, header = lines[0]
+    if tuple(name.lower() for name in header) != columns:
+        raise MeasureError(f"{path}:{number}: header {' '.join(header)!r} is not {' '.join(columns)!r}")
+
+    rows = []
+    for number, fields in lines[1:]:
+        where = f"{path}:{number}"
+        if len(fields) != len(header):
+            raise MeasureError(f"{where}: {len(fields)} values, {len(header)} expected")
+        rows.append([parse_number(field, f"{where}: value") for field in fields])
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: {len(rows)} data row(s), at least 2 needed")
+
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: times are not strictly increasing")
+    return {name: data[:, index] for index, name in enumerate(columns)}

@@ -23,7 +23,10 @@ DRIVE_TOLERANCE = 1e-3
 PRESTEP_TOLERANCE = 0.01
 
 TESTBENCH = "lna_model_tb"
-TESTBENCH_FIGURES = ("gain_db", "gain_large_db", "iip3_dbm", "nf_db")
+TESTBENCH_FIGURES = ("gain_db", "gain_large_db", "iip3_dbm", "nf_db",
+                     "gain_low_db", "iip3_low_dbm", "nf_low_db")
+PARAMETERS = ("a1", "a2", "a3", "nf_db", "a1_low", "a2_low", "a3_low", "nf_low_db")
+TWO_TONE_FIGURES = ("iip3_dbm", "im3_sign", "iip3_shift_db")
 
 
 def read_lines(path):
@@ -233,15 +236,79 @@ def read_single(path, what):
     return pick_row(rows, FREQ, path)
 
 
+# low-gain intercept
+
+def read_two_tone(path):
+    """iip3_dbm, im3_sign and iip3_shift_db from the figures that measure.two_tone --shift printed."""
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = handle.read().splitlines()
+    except (OSError, UnicodeDecodeError) as err:
+        raise MeasureError(f"cannot read {path}: {err}") from None
+
+    figures = {}
+    for number, line in enumerate(lines, start=1):
+        if not line.strip():
+            continue
+        where = f"{path}:{number}"
+        name, equals, text = line.partition("=")
+        name = name.strip()
+        if not equals or not name:
+            raise MeasureError(f"{where}: {line.strip()!r} is not 'name = number'")
+        if name not in TWO_TONE_FIGURES:
+            continue
+        if name in figures:
+            raise MeasureError(f"{where}: {name} is given twice")
+        figures[name] = parse_number(text.strip(), f"{where}: {name}")
+
+    missing = [name for name in TWO_TONE_FIGURES if name not in figures]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    if figures["im3_sign"] not in (1.0, -1.0):
+        raise MeasureError(f"{path}: im3_sign = {figures['im3_sign']:g} is neither +1 nor -1")
+    if figures["iip3_shift_db"] > WINDOW_LIMIT_DB:
+        raise MeasureError(f"{path}: the last two beat periods' IIP3s differ by "
+                           f"{figures['iip3_shift_db']:.3f} dB, more than {WINDOW_LIMIT_DB} dB, "
+                           "so the bypass has not settled")
+    return figures
+
+
+def cubic_from_intercept(a1, iip3_dbm, sign):
+    """a3 of the memoryless cubic whose two-tone intercept is iip3_dbm of available power a tone.
+
+    The intercept's amplitude A is in the model's input units, the incident wave of the
+    same power, and |a3| = (4/3)|a1|/A^2.
+    """
+    if not a1 > 0:
+        raise MeasureError(f"linear coefficient a1 = {a1:.6g} V/V is not positive")
+    amplitude = float(incident_amplitude(iip3_dbm))
+    return sign * 4 / 3 * abs(a1) / amplitude ** 2
+
+
+def fit_low(ac, noise, two_tone, temp):
+    s21_db = read_single(ac, "low-gain S21 in dB")
+    a1 = 10 ** (s21_db / 20)
+    two_tones = read_two_tone(two_tone)
+    # the bypass is taken as odd, so a2 stays zero
+    return {
+        "a1_low": a1,
+        "a2_low": 0.0,
+        "a3_low": cubic_from_intercept(a1, two_tones["iip3_dbm"], two_tones["im3_sign"]),
+        "iip3_low_dbm": two_tones["iip3_dbm"],
+        "iip3_low_shift_db": two_tones["iip3_shift_db"],
+        "s21_low_db": s21_db,
+        "nf_low_db": noise_figure_db(noise, temp),
+    }
+
+
 def format_value(value):
     return np.format_float_positional(value, precision=6, unique=False, fractional=False,
                                       trim="-")
 
 
 def write_params(path, corner, figures):
-    names = ("a1", "a2", "a3", "nf_db")
     lines = [f"# lna model parameters at corner {corner}, written by benches/model.sh"]
-    lines += [f"{name} = {format_value(figures[name])}" for name in names]
+    lines += [f"{name} = {format_value(figures[name])}" for name in PARAMETERS]
     try:
         with open(path, "w", encoding="ascii") as handle:
             handle.write("\n".join(lines) + "\n")
@@ -249,12 +316,18 @@ def write_params(path, corner, figures):
         raise MeasureError(f"cannot write {path}: {err}") from None
 
 
-def measure_fit(levels, ac, noise, temp, corner, params):
+def measure_fit(levels, ac, noise, temp, corner, params, ac_low, noise_low, two_tone_low):
     if not corner or any(char.isspace() for char in corner):
         raise MeasureError(f"corner name {corner!r} is empty or has spaces")
     figures = fit_levels(levels)
     figures["s21_db"] = read_single(ac, "S21 in dB")
     figures["nf_db"] = noise_figure_db(noise, temp)
+    figures.update(fit_low(ac_low, noise_low, two_tone_low, temp))
+
+    # a deck that failed to switch the mode gives a low-gain S21 no lower than high gain's
+    if not figures["s21_low_db"] < figures["s21_db"]:
+        raise MeasureError(f"{ac_low}: low-gain S21 of {figures['s21_low_db']:.4g} dB is not below "
+                           f"the high-gain {figures['s21_db']:.4g} dB of {ac}")
     figures = finite_figures(levels, figures)
     write_params(params, corner, figures)
     return figures
@@ -291,14 +364,19 @@ def read_testbench(path):
     return figures
 
 
-def measure_testbench(log, ac):
+def measure_testbench(log, ac, ac_low):
     model = read_testbench(log)
     s21 = read_single(ac, "S21 in dB")
+    s21_low = read_single(ac_low, "low-gain S21 in dB")
     figures = {
         "gain_model_db": model["gain_db"],
         "nf_model_db": model["nf_db"],
         "iip3_dbm": model["iip3_dbm"],
         "s21_error_db": abs(model["gain_db"] - s21),
+        "gain_model_low_db": model["gain_low_db"],
+        "nf_model_low_db": model["nf_low_db"],
+        "iip3_model_low_dbm": model["iip3_low_dbm"],
+        "s21_low_error_db": abs(model["gain_low_db"] - s21_low),
     }
     return finite_figures(log, figures)
 
@@ -313,10 +391,17 @@ def main(argv=None):
     step.add_argument("--file", help="wrdata of time, base and drive "
                                      "(default $SIGNOFF_DIR/bias_step.txt)")
 
-    fit = commands.add_parser("fit", help="a1, a2, a3, S21 and NF, and the parameter file")
+    fit = commands.add_parser("fit", help="a1, a2, a3, S21 and NF of both modes, and the "
+                                           "parameter file")
     fit.add_argument("--levels", help="I and Q table (default $SIGNOFF_DIR/model_levels.txt)")
     fit.add_argument("--ac", help="S21 in dB at 2.44 GHz (default $SIGNOFF_DIR/model_ac.txt)")
     fit.add_argument("--noise", help="input noise spectrum (default $SIGNOFF_DIR/noise_in.txt)")
+    fit.add_argument("--ac-low", help="low-gain S21 in dB at 2.44 GHz "
+                                      "(default $SIGNOFF_DIR/model_ac_low.txt)")
+    fit.add_argument("--noise-low", help="low-gain input noise spectrum "
+                                         "(default $SIGNOFF_DIR/noise_in_low.txt)")
+    fit.add_argument("--two-tone-low", help="figures of measure.two_tone --shift in low gain "
+                                            "(default $SIGNOFF_DIR/two_tone_low.log)")
     fit.add_argument("--temp", type=float, help="circuit temperature in Celsius "
                                                 "(default $SIGNOFF_TEMP)")
     fit.add_argument("--corner", required=True, help="corner named in the parameter file")
@@ -326,6 +411,8 @@ def main(argv=None):
     testbench = commands.add_parser("testbench", help="figures of the model testbench's log")
     testbench.add_argument("--log", help="testbench output (default $SIGNOFF_DIR/lna_model_tb.log)")
     testbench.add_argument("--ac", help="S21 in dB at 2.44 GHz (default $SIGNOFF_DIR/model_ac.txt)")
+    testbench.add_argument("--ac-low", help="low-gain S21 in dB at 2.44 GHz "
+                                            "(default $SIGNOFF_DIR/model_ac_low.txt)")
 
     args = parser.parse_args(argv)
 
@@ -339,9 +426,13 @@ def main(argv=None):
                 args.noise or signoff_file("noise_in.txt"),
                 args.temp if args.temp is not None else default_temp(),
                 args.corner,
-                args.params or signoff_file("lna_model.params"))
+                args.params or signoff_file("lna_model.params"),
+                args.ac_low or signoff_file("model_ac_low.txt"),
+                args.noise_low or signoff_file("noise_in_low.txt"),
+                args.two_tone_low or signoff_file("two_tone_low.log"))
         return measure_testbench(args.log or signoff_file("lna_model_tb.log"),
-                                 args.ac or signoff_file("model_ac.txt"))
+                                 args.ac or signoff_file("model_ac.txt"),
+                                 args.ac_low or signoff_file("model_ac_low.txt"))
 
     return report("model_fit", compute)
 

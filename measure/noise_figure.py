@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 
 from measure.figures import MeasureError, parse_number, report, signoff_file
@@ -9,6 +10,7 @@ BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
 T0 = 290.0
 FREQ_TOLERANCE = 1e-6
+FIGURE_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 
 def read_spectrum(path):
@@ -94,6 +96,12 @@ def default_temp():
     return parse_number(text.strip(), "SIGNOFF_TEMP")
 
 
+def figure_name(text):
+    if not FIGURE_NAME.fullmatch(text):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a figure name (a letter, then letters, digits or _)")
+    return text
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Noise figure from an ngspice input-referred noise spectrum, "
@@ -103,12 +111,13 @@ def main(argv=None):
                         help="circuit temperature in Celsius (default $SIGNOFF_TEMP)")
     parser.add_argument("--rs", type=float, default=50.0, help="source resistance in ohm")
     parser.add_argument("--freq", type=float, default=2.44e9, help="frequency in Hz")
+    parser.add_argument("--name", type=figure_name, default="nf_db", help="name of the printed figure")
     args = parser.parse_args(argv)
 
     def compute():
         path = args.file if args.file else signoff_file("noise_in.txt")
         temp = args.temp if args.temp is not None else default_temp()
-        return {"nf_db": noise_figure_db(path, temp, args.rs, args.freq)}
+        return {args.name: noise_figure_db(path, temp, args.rs, args.freq)}
 
     return report("noise_figure", compute)
 

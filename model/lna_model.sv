@@ -7,6 +7,7 @@ module lna_model #(
 ) (
   input  logic clock,
   input  logic en,
+  input  logic gain,
   input  logic noise_on,
   input  real  x,
   output real  y
@@ -19,24 +20,39 @@ module lna_model #(
 
   real a1, a2, a3;
   real sigma;
+  real a1_low, a2_low, a3_low;
+  real sigma_low;
   real n, u;
   real last_edge, period;
   bit configured = 0;
+  bit configured_low = 0;
   integer state = seed;
 
   function automatic real not_a_number();
     return $bitstoreal(64'h7ff8_0000_0000_0000);
   endfunction
 
-  // the output stays NaN until every coefficient has been given
-  task configure(input real linear, input real square, input real cube, input real noise_figure_db);
+  function automatic real noise_sigma(input real noise_figure_db);
     real factor;
     factor = 10.0 ** (noise_figure_db / 10.0);
+    return $sqrt((factor - 1.0) * boltzmann * t0 * r0 / (2.0 * sample_step));
+  endfunction
+
+  // the output stays NaN until the coefficients of both modes have been given
+  task configure(input real linear, input real square, input real cube, input real noise_figure_db);
     a1 = linear;
     a2 = square;
     a3 = cube;
-    sigma = $sqrt((factor - 1.0) * boltzmann * t0 * r0 / (2.0 * sample_step));
+    sigma = noise_sigma(noise_figure_db);
     configured = 1;
+  endtask
+
+  task configure_low(input real linear, input real square, input real cube, input real noise_figure_db);
+    a1_low = linear;
+    a2_low = square;
+    a3_low = cube;
+    sigma_low = noise_sigma(noise_figure_db);
+    configured_low = 1;
   endtask
 
   // box-muller on the seeded stream, uniforms in (0, 1]
@@ -53,7 +69,7 @@ module lna_model #(
   end
 
   always @(posedge clock) begin
-    if (noise_on === 1'b1) n = sigma * gaussian();
+    if (noise_on === 1'b1) n = (gain === 1'b0 ? sigma_low : sigma) * gaussian();
     else if (noise_on === 1'b0) n = 0.0;
     else n = not_a_number();
 
@@ -66,9 +82,12 @@ module lna_model #(
 
     u = x + n;
 
-    if (!configured) y = not_a_number();
-    else if (en === 1'b1) y = a1 * u + a2 * u ** 2 + a3 * u ** 3;
+    // en low turns both modes off, so gain does not matter there
+    if (!configured || !configured_low) y = not_a_number();
     else if (en === 1'b0) y = 0.0;
+    else if (en !== 1'b1) y = not_a_number();
+    else if (gain === 1'b1) y = a1 * u + a2 * u ** 2 + a3 * u ** 3;
+    else if (gain === 1'b0) y = a1_low * u + a2_low * u ** 2 + a3_low * u ** 3;
     else y = not_a_number();
   end
 

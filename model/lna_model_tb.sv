@@ -22,18 +22,22 @@ module lna_model_tb;
 
   logic clock = 0;
   logic en = 0;
+  logic gain = 1;
   logic noise_on = 0;
   real x = 0.0;
   real y;
 
   lna_model #(.sample_step(sample_step), .seed(1)) dut (
-    .clock(clock), .en(en), .noise_on(noise_on), .x(x), .y(y)
+    .clock(clock), .en(en), .gain(gain), .noise_on(noise_on), .x(x), .y(y)
   );
 
   integer failures = 0;
 
+  localparam integer parameter_count = 8;
+
   real a1, a2, a3, nf_given;
-  bit given[0:3];
+  real a1_low, a2_low, a3_low, nf_low_given;
+  bit given[0:parameter_count - 1];
 
   integer measured_bins[0:3];
   real spectrum[0:3];
@@ -41,6 +45,7 @@ module lna_model_tb;
   integer unfinished;
 
   real gain_db, gain_large_db, iip3_dbm, nf_db;
+  real gain_low_db, iip3_low_dbm, nf_low_db;
 
   task fail(input string reason);
     $display("lna_model_tb: FAIL %s", reason);
@@ -115,6 +120,10 @@ module lna_model_tb;
     if (name == "a2") return 1;
     if (name == "a3") return 2;
     if (name == "nf_db") return 3;
+    if (name == "a1_low") return 4;
+    if (name == "a2_low") return 5;
+    if (name == "a3_low") return 6;
+    if (name == "nf_low_db") return 7;
     return -1;
   endfunction
 
@@ -123,7 +132,11 @@ module lna_model_tb;
       0: return "a1";
       1: return "a2";
       2: return "a3";
-      default: return "nf_db";
+      3: return "nf_db";
+      4: return "a1_low";
+      5: return "a2_low";
+      6: return "a3_low";
+      default: return "nf_low_db";
     endcase
   endfunction
 
@@ -132,7 +145,11 @@ module lna_model_tb;
       0: a1 = value;
       1: a2 = value;
       2: a3 = value;
-      default: nf_given = value;
+      3: nf_given = value;
+      4: a1_low = value;
+      5: a2_low = value;
+      6: a3_low = value;
+      default: nf_low_given = value;
     endcase
   endtask
 
@@ -201,13 +218,17 @@ module lna_model_tb;
         end
         $fclose(descriptor);
 
-        for (integer i = 0; i < 4; i = i + 1)
+        for (integer i = 0; i < parameter_count; i = i + 1)
           if (!given[i]) fail($sformatf("%s has no %s", file, parameter_name(i)));
 
         if (failures == 0) begin
           if (!(a1 > 0.0)) fail($sformatf("%s: a1 = %g, must be above 0", file, a1));
           if (a3 == 0.0) fail($sformatf("%s: a3 = 0 has no intercept to measure", file));
           if (nf_given < 0.0) fail($sformatf("%s: nf_db = %g, must not be negative", file, nf_given));
+          if (!(a1_low > 0.0)) fail($sformatf("%s: a1_low = %g, must be above 0", file, a1_low));
+          if (a3_low == 0.0) fail($sformatf("%s: a3_low = 0 has no intercept to measure", file));
+          if (nf_low_given < 0.0)
+            fail($sformatf("%s: nf_low_db = %g, must not be negative", file, nf_low_given));
         end
       end
     end
@@ -278,14 +299,22 @@ module lna_model_tb;
   // enable
   task check_enable;
     integer wrong;
+    logic mode[0:2];
 
-    wrong = 0;
+    mode[0] = 1;
+    mode[1] = 0;
+    mode[2] = 1'bx;
     en = 0;
-    for (integer i = 0; i < 8; i = i + 1) begin
-      step(0.01 * tone(bin_low, i));
-      if (y != 0.0) wrong = wrong + 1;
+    for (integer m = 0; m < 3; m = m + 1) begin
+      wrong = 0;
+      gain = mode[m];
+      for (integer i = 0; i < 8; i = i + 1) begin
+        step(0.01 * tone(bin_low, i));
+        if (y != 0.0) wrong = wrong + 1;
+      end
+      if (wrong > 0) fail($sformatf("output is not 0 with en low and gain %b", gain));
     end
-    if (wrong > 0) fail("output is not 0 with en low");
+    gain = 1;
 
     wrong = 0;
     en = 1'bx;
@@ -303,8 +332,54 @@ module lna_model_tb;
     en = 1;
   endtask
 
-  real intercept, two_tone_amplitude, small_amplitude, large_amplitude, gain, factor, fundamental, product;
+  // mode select
+  function automatic real cubic(input real linear, input real square, input real cube, input real value);
+    return linear * value + square * value ** 2 + cube * value ** 3;
+  endfunction
+
+  function automatic bit close(input real value, input real expected);
+    return magnitude(value - expected) <= 1e-9 * magnitude(expected) + 1e-15;
+  endfunction
+
+  task check_gain_unknown;
+    integer wrong;
+
+    wrong = 0;
+    gain = 1'bx;
+    for (integer i = 0; i < 4; i = i + 1) begin
+      step(0.01 * tone(bin_low, i));
+      if (finite(y)) wrong = wrong + 1;
+    end
+    gain = 1'bz;
+    for (integer i = 0; i < 4; i = i + 1) begin
+      step(0.01 * tone(bin_low, i));
+      if (finite(y)) wrong = wrong + 1;
+    end
+    if (wrong > 0) fail("output is finite with gain unknown");
+    gain = 1;
+  endtask
+
+  // the first sample after each edge of gain must follow the new mode
+  task check_switching;
+    real amplitude, value;
+    integer late;
+
+    amplitude = 0.01 * $sqrt(magnitude(a1_low / a3_low));
+    late = 0;
+    for (integer i = 0; i < 24; i = i + 1) begin
+      gain = (i / 8) % 2 == 0;
+      value = amplitude * tone(bin_low, i);
+      step(value);
+      if (gain === 1'b1 && !close(y, cubic(a1, a2, a3, value))) late = late + 1;
+      if (gain === 1'b0 && !close(y, cubic(a1_low, a2_low, a3_low, value))) late = late + 1;
+    end
+    if (late > 0) fail($sformatf("%0d of 24 samples do not follow gain", late));
+    gain = 1;
+  endtask
+
+  real intercept, two_tone_amplitude, small_amplitude, large_amplitude, gain_linear, factor, fundamental, product;
   real expected_gain_db, expected_iip3_dbm;
+  real intercept_low, gain_low_linear;
 
   initial begin
     measured_bins[0] = bin_im3_low;
@@ -317,7 +392,10 @@ module lna_model_tb;
 
     check_aliasing;
     dut.configure(a1, a2, a3, nf_given);
+    dut.configure_low(a1_low, a2_low, a3_low, nf_low_given);
     check_enable;
+    check_gain_unknown;
+    check_switching;
 
     // levels from the fitted cubic
     intercept = $sqrt(4.0 / 3.0 * magnitude(a1 / a3));
@@ -335,8 +413,8 @@ module lna_model_tb;
     // small and large tone
     measure(small_amplitude, 0.0, 0);
     check_samples("small-tone");
-    gain = spectrum[1] / small_amplitude;
-    gain_db = 20.0 * $log10(gain);
+    gain_linear = spectrum[1] / small_amplitude;
+    gain_db = 20.0 * $log10(gain_linear);
 
     measure(large_amplitude, 0.0, 0);
     check_samples("large-tone");
@@ -346,13 +424,39 @@ module lna_model_tb;
     // the source is noiseless here, so the whole floor is the model's excess noise
     measure(0.0, 0.0, 1);
     check_samples("noise");
-    factor = 1.0 + variance * 2.0 * sample_step / (gain ** 2 * boltzmann * t0 * r0);
+    factor = 1.0 + variance * 2.0 * sample_step / (gain_linear ** 2 * boltzmann * t0 * r0);
     nf_db = 10.0 * $log10(factor);
+
+    // low gain, with no compression check because a bypass may expand
+    gain = 0;
+    intercept_low = $sqrt(4.0 / 3.0 * magnitude(a1_low / a3_low));
+    two_tone_amplitude = intercept_low * 10.0 ** (-30.0 / 20.0);
+    small_amplitude = intercept_low * 10.0 ** (-40.0 / 20.0);
+
+    measure(two_tone_amplitude, two_tone_amplitude, 0);
+    check_samples("low-gain two-tone");
+    fundamental = (spectrum[1] + spectrum[2]) / 2.0;
+    product = (spectrum[0] + spectrum[3]) / 2.0;
+    iip3_low_dbm = dbm(two_tone_amplitude) + 10.0 * $log10(fundamental / product);
+
+    measure(small_amplitude, 0.0, 0);
+    check_samples("low-gain small-tone");
+    gain_low_linear = spectrum[1] / small_amplitude;
+    gain_low_db = 20.0 * $log10(gain_low_linear);
+
+    measure(0.0, 0.0, 1);
+    check_samples("low-gain noise");
+    factor = 1.0 + variance * 2.0 * sample_step / (gain_low_linear ** 2 * boltzmann * t0 * r0);
+    nf_low_db = 10.0 * $log10(factor);
+    gain = 1;
 
     $display("gain_db = %.4f", gain_db);
     $display("gain_large_db = %.4f", gain_large_db);
     $display("iip3_dbm = %.4f", iip3_dbm);
     $display("nf_db = %.4f", nf_db);
+    $display("gain_low_db = %.4f", gain_low_db);
+    $display("iip3_low_dbm = %.4f", iip3_low_dbm);
+    $display("nf_low_db = %.4f", nf_low_db);
 
     // checks, written so that NaN fails them
     expected_gain_db = 20.0 * $log10(a1);
@@ -365,6 +469,15 @@ module lna_model_tb;
       fail($sformatf("nf_db %.4f is not within 0.3 dB of %.4f", nf_db, nf_given));
     if (!(gain_large_db < gain_db))
       fail($sformatf("gain_large_db %.4f is not below gain_db %.4f, a3 does not compress", gain_large_db, gain_db));
+
+    expected_gain_db = 20.0 * $log10(a1_low);
+    expected_iip3_dbm = dbm(intercept_low);
+    if (!(magnitude(gain_low_db - expected_gain_db) <= 0.05))
+      fail($sformatf("gain_low_db %.4f is not within 0.05 dB of %.4f", gain_low_db, expected_gain_db));
+    if (!(magnitude(iip3_low_dbm - expected_iip3_dbm) <= 0.2))
+      fail($sformatf("iip3_low_dbm %.4f is not within 0.2 dB of %.4f", iip3_low_dbm, expected_iip3_dbm));
+    if (!(magnitude(nf_low_db - nf_low_given) <= 0.3))
+      fail($sformatf("nf_low_db %.4f is not within 0.3 dB of %.4f", nf_low_db, nf_low_given));
 
     if (failures > 0) $fatal(1, "lna_model_tb: %0d checks failed", failures);
     $display("lna_model_tb: PASS");

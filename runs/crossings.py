@@ -41,6 +41,12 @@ BENCHES = {
     "op": ("benches/op.spice", None),
     "tran": ("benches/tran.spice", None),
     "compression": (None, "bash benches/compression.sh"),
+    "noise_low": ("benches/noise_low.spice", "python3 -m measure.noise_figure --name nf_low_db"),
+    "stability_low": ("benches/stability_low.spice", "python3 -m measure.stability"),
+    "op_low": ("benches/op_low.spice", None),
+    "mode_step": (None, "bash benches/wired_bench.sh mode_step mode_settle"),
+    "two_tone_low": (None, "bash benches/wired_bench.sh two_tone_low two_tone --shift"),
+    "tone_sweep_low": (None, "bash benches/wired_bench.sh tone_sweep_low tone_sweep"),
 }
 
 FIGURE_LINE = re.compile(r"^(\w+) (\w+)(?: [^:]*)?: (.*)$")
@@ -70,6 +76,18 @@ def wired(text, name="deck"):
     return text.replace(plain, wired_copy).replace(old, new)
 
 
+def toml_value(value):
+    if isinstance(value, str):
+        return '"' + value.replace('\\', '\\\\').replace('"', '\\"') + '"'
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
+    return repr(value)
+
+
 def write_config(benches):
     WORK.mkdir(parents=True, exist_ok=True)
     lines = ['include = "signoff/ennead_front.limits.toml"', "",
@@ -88,6 +106,12 @@ def write_config(benches):
         if post:
             lines.append(f'post = "{post}"')
         lines.append("")
+    # the project's own rows on these benches, so that the low-gain mode is judged too
+    for row in tomllib.loads((ROOT / "signoff/ennead_front.toml").read_text()).get("spec", []):
+        if row["figure"].split(".")[0] in benches:
+            lines.append("[[spec]]")
+            lines += [f"{key} = {toml_value(value)}" for key, value in row.items()]
+            lines.append("")
     for corner in CROSSINGS:
         lines.append("[[corner]]")
         for key, value in corner.items():

@@ -5,6 +5,8 @@ ennead-front noise over 2.3 to 2.6 GHz for the datasheet
 
 ven en_drive 0 {vdd}
 ren en_drive en 1k
+vgain gain_drive 0 {vdd}
+rgain gain_drive gain 1k
 
 * the source resistor is at the circuit's temperature; runs/curves.py refers it to 290 K
 vsrc src 0 dc 0 ac 1

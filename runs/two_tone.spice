@@ -5,6 +5,8 @@ ennead-front two-tone intermodulation at 2.440/2.441 GHz on the schematic with e
 
 ven en_drive 0 {vdd}
 ren en_drive en 1k
+vgain gain_drive 0 {vdd}
+rgain gain_drive gain 1k
 
 .param emf=20m
 vtone1 src mid dc 0 sin(0 {emf} 2.440g)

@@ -11,7 +11,8 @@ CASES = ROOT / "tests" / "cases"
 CELLS = ROOT / "cells"
 
 # blocks that only the instance files place, and the macro's own subcircuits
-PLACED_ALONE = {"lna_core", "lna_core_wired", "lna_core_routes", "tfd_transformer", "tank_inductor"}
+PLACED_ALONE = {"lna_core", "lna_core_wired", "lna_core_routes", "tfd_transformer", "tank_inductor",
+                "gain_switch"}
 WHOLE = {"lna", "lna_wired"}
 
 # include files by name, each marked wired or not
@@ -19,6 +20,8 @@ DEFINITIONS = {"lna.spice": False, "lna_wired.spice": True}
 INSTANCE_FILES = {"lna_top.spice": False, "lna_top_wired.spice": True,
                   "lna_top_loop.spice": False, "lna_top_loop_wired.spice": True}
 GENERATED = {"wired.spice": True, "netlist.spice": False}
+# written by benches/wired_bench.sh to include one generated file or the other
+SWAPPED = {"circuit.spice"}
 
 SUFFIXES = (".spice", ".sp", ".cir")
 INLINE_COMMENT = re.compile(r"(\s;|\s\$\s).*$")
@@ -111,7 +114,7 @@ def composition_faults(text):
     names = top_level_includes(text)
     definitions = [name for name in names if name in DEFINITIONS]
     files = [name for name in names if name in INSTANCE_FILES]
-    generated = [name for name in names if name in GENERATED]
+    generated = [name for name in names if name in GENERATED or name in SWAPPED]
     if generated:
         if len(generated) != 1 or definitions or files:
             return [f"includes {generated + definitions + files}, expected one generated file alone"]

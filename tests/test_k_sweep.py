@@ -170,7 +170,7 @@ def test_run_decks_compose_the_wired_top_level(tmp_path, source):
                                                              str(instances)]
     assert include_lines(top) == [str(cells / "lna_core_wired.spice"), str(cells / "lna_core_routes.spice"),
                                   str(folder / "tfd_transformer.spice"), str(cells / "tank_inductor.spice"),
-                                  str(cells / "lna_top_wired.spice")]
+                                  str(cells / "gain_switch.spice"), str(cells / "lna_top_wired.spice")]
     transformer = (folder / "tfd_transformer.spice").read_text()
     assert ".param lprimary=6.000000e-10\n" in transformer
     assert ".param turns=0.800000\n" in transformer

@@ -12,15 +12,26 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(CASES))
 import make_model_fit_cases as made  # noqa: E402
-from measure import model_fit  # noqa: E402
+from measure import compression, model_fit  # noqa: E402
 import script_run  # noqa: E402
 
-FIT_FIGURES = ["a1", "a2", "a3", "iip3_fit_dbm", "iip3_window_error_db", "s21_db", "nf_db"]
-TESTBENCH_FIGURES = ["gain_model_db", "nf_model_db", "iip3_dbm", "s21_error_db"]
+FIT_FIGURES = ["a1", "a2", "a3", "iip3_fit_dbm", "iip3_window_error_db", "s21_db", "nf_db",
+               "a1_low", "a2_low", "a3_low", "iip3_low_dbm", "iip3_low_shift_db", "s21_low_db", "nf_low_db"]
+TESTBENCH_FIGURES = ["gain_model_db", "nf_model_db", "iip3_dbm", "s21_error_db",
+                     "gain_model_low_db", "nf_model_low_db", "iip3_model_low_dbm", "s21_low_error_db"]
+PARAMETERS = ["a1", "a2", "a3", "nf_db", "a1_low", "a2_low", "a3_low", "nf_low_db"]
 
 # noise_in_3db.txt reads 3 dB with its source at 290 K
 T0_CELSIUS = 290 - 273.15
 S21_DB = 13.9357801
+
+# low-gain inputs: S21 of -7 dB, a noise factor of 4 at 290 K and two tones giving +20 dBm
+S21_LOW_DB = -7.0
+A1_LOW = 10 ** (-7.0 / 20)
+NF_LOW_DB = 10 * math.log10(4)
+IIP3_LOW_DBM = 20.0
+# incident amplitude at +20 dBm from 50 ohm is sqrt(10) V
+A3_LOW = -4 / 3 * A1_LOW / 10
 
 
 def run_script(*args, env=None):
@@ -41,9 +52,12 @@ def run_main(capsys, *args):
     return subprocess.CompletedProcess(args, returncode, captured.out, captured.err)
 
 
-def fit_args(levels, params, ac="model_fit_ac_13db.txt", noise="noise_in_3db.txt"):
+def fit_args(levels, params, ac="model_fit_ac_13db.txt", noise="noise_in_3db.txt",
+             ac_low="model_fit_ac_low_7db.txt", noise_low="model_fit_noise_low_6db.txt",
+             two_tone="model_fit_two_tone_20dbm.log"):
     return ["fit", "--levels", case(levels), "--ac", case(ac), "--noise", case(noise),
-            "--temp", str(T0_CELSIUS), "--corner", "nokit_tt", "--params", str(params)]
+            "--temp", str(T0_CELSIUS), "--corner", "nokit_tt", "--params", str(params),
+            "--ac-low", case(ac_low), "--noise-low", case(noise_low), "--two-tone-low", case(two_tone)]
 
 
 def test_cases_match_generator():
@@ -111,6 +125,14 @@ def test_known_amplifier(tmp_path):
     assert figures["s21_db"] == pytest.approx(S21_DB, abs=1e-4)
     assert figures["nf_db"] == pytest.approx(10 * math.log10(2), abs=1e-4)
 
+    assert figures["a1_low"] == pytest.approx(A1_LOW, rel=1e-6)
+    assert figures["a2_low"] == 0
+    assert figures["a3_low"] == pytest.approx(A3_LOW, rel=1e-5)
+    assert figures["iip3_low_dbm"] == pytest.approx(IIP3_LOW_DBM)
+    assert figures["iip3_low_shift_db"] == pytest.approx(0.05)
+    assert figures["s21_low_db"] == pytest.approx(S21_LOW_DB)
+    assert figures["nf_low_db"] == pytest.approx(NF_LOW_DB, abs=1e-4)
+
 
 @pytest.mark.parametrize("name, a1, a2, a3", [
     ("model_fit_levels_negative_a2.txt", made.A1, -made.A2, made.A3),
@@ -129,12 +151,16 @@ def test_parameter_file(tmp_path):
     figures = read_figures(run_script(*fit_args("model_fit_levels_double.txt", params)))
     lines = params.read_text().splitlines()
     assert lines[0] == "# lna model parameters at corner nokit_tt, written by benches/model.sh"
-    assert [line.split(" = ")[0] for line in lines[1:]] == ["a1", "a2", "a3", "nf_db"]
+    assert [line.split(" = ")[0] for line in lines[1:]] == PARAMETERS
     values = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines[1:]}
     assert values["a1"] == pytest.approx(10.0, rel=1e-5)
     assert values["a2"] == pytest.approx(8.0, rel=1e-5)
     assert values["a3"] == pytest.approx(-300.0, rel=1e-5)
     assert values["nf_db"] == pytest.approx(figures["nf_db"], rel=1e-5)
+    assert values["a1_low"] == pytest.approx(A1_LOW, rel=1e-5)
+    assert values["a2_low"] == 0
+    assert values["a3_low"] == pytest.approx(A3_LOW, rel=1e-5)
+    assert values["nf_low_db"] == pytest.approx(NF_LOW_DB, rel=1e-5)
 
     # the gain is the fit's, not the S21 beside it
     assert 20 * math.log10(values["a1"]) == pytest.approx(20.0, abs=1e-4)
@@ -190,6 +216,105 @@ def test_noise_failures(tmp_path, capsys):
     assert_fails(result, "not finite")
 
 
+# low gain
+
+def test_low_gain_intercept_round_trip():
+    a3 = model_fit.cubic_from_intercept(A1_LOW, IIP3_LOW_DBM, -1.0)
+    assert a3 == pytest.approx(A3_LOW, rel=1e-12)
+    assert compression.intercept_dbm(A1_LOW, a3) == pytest.approx(IIP3_LOW_DBM, abs=1e-9)
+
+
+def test_low_gain_intercept_scaling():
+    base = model_fit.cubic_from_intercept(0.5, 20.0, -1.0)
+    assert model_fit.cubic_from_intercept(0.5, 20.0 + 10 * math.log10(2), -1.0) == pytest.approx(base / 2)
+    assert model_fit.cubic_from_intercept(1.0, 20.0, -1.0) == pytest.approx(2 * base)
+    assert model_fit.cubic_from_intercept(0.5, 20.0, 1.0) == pytest.approx(-base)
+    assert base == pytest.approx(-4 / 3 * 0.5 / 10)
+
+
+def test_low_gain_intercept_needs_gain():
+    with pytest.raises(model_fit.MeasureError, match="not positive"):
+        model_fit.cubic_from_intercept(0.0, 20.0, -1.0)
+
+
+@pytest.mark.parametrize("two_tone, a3", [
+    ("model_fit_two_tone_20dbm.log", A3_LOW),
+    ("model_fit_two_tone_23dbm.log", A3_LOW / 2),
+    ("model_fit_two_tone_expansive.log", -A3_LOW),
+])
+def test_low_gain_cubic(two_tone, a3, tmp_path):
+    params = tmp_path / "lna_model.params"
+    figures = read_figures(run_script(*fit_args("model_fit_levels_known.txt", params,
+                                                two_tone=two_tone)), FIT_FIGURES)
+    assert figures["a3_low"] == pytest.approx(a3, rel=1e-5)
+    assert figures["a3"] == pytest.approx(made.A3, rel=1e-4)
+
+
+def test_low_gain_from_its_own_files():
+    # the high-gain files in the low-gain places give the high-gain S21 and NF back
+    figures = model_fit.fit_low(case("model_fit_ac_13db.txt"), case("noise_in_3db.txt"),
+                                case("model_fit_two_tone_20dbm.log"), T0_CELSIUS)
+    assert figures["s21_low_db"] == pytest.approx(S21_DB)
+    assert figures["a1_low"] == pytest.approx(10 ** (S21_DB / 20))
+    assert figures["nf_low_db"] == pytest.approx(10 * math.log10(2), abs=1e-4)
+
+
+def test_low_gain_not_below_high_gain(tmp_path, capsys):
+    params = tmp_path / "lna_model.params"
+    result = run_main(capsys, *fit_args("model_fit_levels_known.txt", params,
+                                        ac_low="model_fit_ac_13db.txt"))
+    assert_fails(result, "is not below the high-gain")
+    assert not params.exists()
+
+
+@pytest.mark.parametrize("two_tone, message", [
+    ("model_fit_two_tone_no_sign.log", "no im3_sign"),
+    ("model_fit_two_tone_bad_sign.log", "im3_sign = 0.5 is neither +1 nor -1"),
+    ("model_fit_two_tone_nan.log", "not finite"),
+    ("model_fit_two_tone_twice.log", "iip3_dbm is given twice"),
+    ("model_fit_two_tone_garbled.log", "model_fit_two_tone_garbled.log:1"),
+    ("model_fit_two_tone_empty.log", "no iip3_dbm, im3_sign, iip3_shift_db"),
+    ("model_fit_two_tone_no_shift.log", "no iip3_shift_db"),
+    ("model_fit_two_tone_unsettled.log", "differ by 0.350 dB"),
+    ("nokit_two_tone.log", "cannot read"),
+])
+def test_two_tone_failures(two_tone, message, tmp_path, capsys):
+    params = tmp_path / "lna_model.params"
+    result = run_main(capsys, *fit_args("model_fit_levels_known.txt", params, two_tone=two_tone))
+    assert_fails(result, message)
+    assert not params.exists()
+
+
+@pytest.mark.parametrize("ac_low, noise_low, message", [
+    ("model_fit_ac_garbled.txt", "model_fit_noise_low_6db.txt", "not a number"),
+    ("model_fit_ac_empty.txt", "model_fit_noise_low_6db.txt", "no low-gain S21"),
+    ("model_fit_ac_low_7db.txt", "noise_in_nan.txt", "not finite"),
+    ("model_fit_ac_low_7db.txt", "noise_in_empty.txt", "no noise data"),
+])
+def test_low_gain_reference_failures(ac_low, noise_low, message, tmp_path, capsys):
+    result = run_main(capsys, *fit_args("model_fit_levels_known.txt", tmp_path / "p",
+                                        ac_low=ac_low, noise_low=noise_low))
+    assert_fails(result, message)
+
+
+def test_fit_default_low_gain_files(tmp_path):
+    for source, name in [("model_fit_levels_known.txt", "model_levels.txt"),
+                         ("model_fit_ac_13db.txt", "model_ac.txt"),
+                         ("noise_in_3db.txt", "noise_in.txt"),
+                         ("model_fit_ac_low_7db.txt", "model_ac_low.txt"),
+                         ("model_fit_noise_low_6db.txt", "noise_in_low.txt")]:
+        shutil.copy(CASES / source, tmp_path / name)
+    environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_TEMP": str(T0_CELSIUS)}
+
+    # every file but the two-tone figures
+    assert_fails(run_script("fit", "--corner", "tt", env=environment), "two_tone_low.log")
+
+    shutil.copy(CASES / "model_fit_two_tone_20dbm.log", tmp_path / "two_tone_low.log")
+    figures = read_figures(run_script("fit", "--corner", "tt", env=environment), FIT_FIGURES)
+    assert figures["a3_low"] == pytest.approx(A3_LOW, rel=1e-5)
+    assert (tmp_path / "lna_model.params").read_text().startswith("# lna model parameters at corner tt")
+
+
 def test_fit_missing_files(tmp_path):
     result = run_script("fit", "--corner", "tt", env={"SIGNOFF_DIR": str(tmp_path),
                                                       "SIGNOFF_TEMP": "27"})
@@ -198,17 +323,39 @@ def test_fit_missing_files(tmp_path):
 
 # model testbench
 
-@pytest.mark.parametrize("log, error_db", [
-    ("model_fit_tb_pass.log", S21_DB - 13.80),
-    ("model_fit_tb_pass_high.log", 14.20 - S21_DB),
+def model_testbench_args(log, ac="model_fit_ac_13db.txt", ac_low="model_fit_ac_low_7db.txt"):
+    return ["testbench", "--log", case(log), "--ac", case(ac), "--ac-low", case(ac_low)]
+
+
+@pytest.mark.parametrize("ac, error_db", [
+    ("model_fit_ac_13db.txt", S21_DB - 13.80),
+    ("model_fit_ac_low_7db.txt", 13.80 - S21_LOW_DB),
 ])
-def test_testbench(log, error_db):
-    result = run_script("testbench", "--log", case(log), "--ac", case("model_fit_ac_13db.txt"))
+def test_testbench(ac, error_db):
+    result = run_script(*model_testbench_args("model_fit_tb_both_modes.log", ac=ac))
     figures = read_figures(result, TESTBENCH_FIGURES)
     assert figures["s21_error_db"] == pytest.approx(error_db, abs=1e-5)
     assert figures["s21_error_db"] > 0
     assert figures["iip3_dbm"] == pytest.approx(-3.52)
     assert figures["nf_model_db"] == pytest.approx(1.54)
+
+
+@pytest.mark.parametrize("log, error_db", [
+    ("model_fit_tb_both_modes.log", 0.20),
+    ("model_fit_tb_both_modes_high.log", 0.10),
+])
+def test_testbench_low_gain(log, error_db):
+    figures = read_figures(run_script(*model_testbench_args(log)), TESTBENCH_FIGURES)
+    assert figures["s21_low_error_db"] == pytest.approx(error_db, abs=1e-6)
+    assert figures["iip3_model_low_dbm"] == pytest.approx(20.0)
+    assert figures["nf_model_low_db"] == pytest.approx(7.41)
+    assert figures["gain_model_db"] == pytest.approx(13.80)
+
+
+@pytest.mark.parametrize("log", ["model_fit_tb_pass.log", "model_fit_tb_pass_high.log"])
+def test_testbench_without_low_gain(log, capsys):
+    result = run_main(capsys, *model_testbench_args(log))
+    assert_fails(result, "no gain_low_db, iip3_low_dbm, nf_low_db")
 
 
 @pytest.mark.parametrize("log, message", [
@@ -223,10 +370,23 @@ def test_testbench(log, error_db):
     ("model_fit_tb_empty.log", "last line is not"),
 ])
 def test_testbench_failures(log, message, capsys):
-    result = run_main(capsys, "testbench", "--log", case(log), "--ac", case("model_fit_ac_13db.txt"))
+    result = run_main(capsys, *model_testbench_args(log))
     assert_fails(result, message)
+
+
+def test_testbench_low_gain_reference_failure(capsys):
+    result = run_main(capsys, *model_testbench_args("model_fit_tb_both_modes.log",
+                                              ac_low="model_fit_ac_other_frequency.txt"))
+    assert_fails(result, "no row at 2.44e+09 Hz")
 
 
 def test_testbench_missing_log(tmp_path):
     shutil.copy(CASES / "model_fit_ac_13db.txt", tmp_path / "model_ac.txt")
+    shutil.copy(CASES / "model_fit_ac_low_7db.txt", tmp_path / "model_ac_low.txt")
     assert_fails(run_script("testbench", env={"SIGNOFF_DIR": str(tmp_path)}), "lna_model_tb.log")
+
+
+def test_testbench_missing_low_gain_reference(tmp_path):
+    shutil.copy(CASES / "model_fit_tb_both_modes.log", tmp_path / "lna_model_tb.log")
+    shutil.copy(CASES / "model_fit_ac_13db.txt", tmp_path / "model_ac.txt")
+    assert_fails(run_script("testbench", env={"SIGNOFF_DIR": str(tmp_path)}), "model_ac_low.txt")

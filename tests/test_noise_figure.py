@@ -157,3 +157,18 @@ def test_noise_below_source():
 def test_function_raises():
     with pytest.raises(noise_figure.MeasureError):
         noise_figure.noise_figure_db(str(CASES / "noise_in_garbled.txt"), 27)
+
+
+# figure name
+
+def test_name_option():
+    result = run_script("--file", str(CASES / "noise_in_3db.txt"), "--temp", str(T0_CELSIUS),
+                        "--name", "nf_low_db")
+    assert read_figures(result) == {"nf_low_db": pytest.approx(3.0103, abs=1e-4)}
+
+
+@pytest.mark.parametrize("name", ["nf low", "nf=db", "nf-db", "3db", "", "nf_db\n"])
+def test_bad_name(name):
+    result = run_script("--file", str(CASES / "noise_in_3db.txt"), "--temp", str(T0_CELSIUS),
+                        "--name", name)
+    assert_fails(result, "is not a figure name")

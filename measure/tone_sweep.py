@@ -1,0 +1,122 @@
+import argparse
+import math
+import sys
+
+import numpy as np
+
+from measure.figures import MeasureError, finite_figures, read_columns, report, signoff_file
+from measure.mode_settle import Integral
+
+DATA_FILE = "tone_sweep.txt"
+COLUMNS = ("time", "out_i", "out_q", "v(envelope)")
+FREQUENCY = 2.44e9
+SOURCE_OHM = 50.0
+
+CYCLES = 12
+LEVEL_TOLERANCE = 1e-6
+SETTLED_DB = 0.05
+DEVIATION_DB = 1.0
+MIN_LEVELS = 3
+
+
+def read_wrdata(path):
+    """Columns of wrdata with wr_vecnames and wr_singlescale, by their header names."""
+    return read_columns(path, COLUMNS)
+
+
+def plateaus(time, envelope, path):
+    """Start, end and emf of each stretch where the envelope holds its value, two windows or longer."""
+    width = CYCLES / FREQUENCY
+    same = np.abs(np.diff(envelope)) <= LEVEL_TOLERANCE * np.max(np.abs(envelope))
+    found = []
+    start = None
+    for index, held in enumerate(same):
+        if held and start is None:
+            start = index
+        if start is not None and (not held or index == len(same) - 1):
+            stop = index + 1 if held else index
+            if time[stop] - time[start] >= 2 * width:
+                found.append((time[start], time[stop], float(envelope[start])))
+            start = None
+    if len(found) < MIN_LEVELS:
+        raise MeasureError(f"{path}: {len(found)} level(s) held for two windows of {CYCLES} cycles, "
+                           f"at least {MIN_LEVELS} needed")
+    return found
+
+
+def available_dbm(emf):
+    if emf <= 0:
+        raise MeasureError(f"source emf {emf:g} V is not positive")
+    return 10 * math.log10((emf / 2) ** 2 / (2 * SOURCE_OHM) / 1e-3)
+
+
+def level_gains(path):
+    """Available input power and gain of each level, from its last window of whole cycles."""
+    data = read_wrdata(path)
+    time = data["time"]
+    products = {name: Integral(time, data[name]) for name in ("out_i", "out_q")}
+    width = CYCLES / FREQUENCY
+
+    def amplitude(start, stop):
+        return 2 * math.hypot(products["out_i"].over(start, stop), products["out_q"].over(start, stop)) / width
+
+    pins, gains = [], []
+    for start, stop, emf in plateaus(time, data["v(envelope)"], path):
+        pin = available_dbm(emf)
+        late = amplitude(stop - width, stop)
+        early = amplitude(stop - 2 * width, stop - width)
+        if late <= 0 or early <= 0:
+            raise MeasureError(f"{path}: no tone at the output at {pin:.2f} dBm")
+        if abs(20 * math.log10(late / early)) > SETTLED_DB:
+            raise MeasureError(f"{path}: the level at {pin:.2f} dBm is not settled, its last two windows differ by "
+                               f"{abs(20 * math.log10(late / early)):.3g} dB")
+        if pins and pin <= pins[-1]:
+            raise MeasureError(f"{path}: the level at {pin:.2f} dBm does not rise from {pins[-1]:.2f} dBm")
+        pins.append(pin)
+        gains.append(20 * math.log10(late / (emf / 2)))
+    return np.array(pins), np.array(gains)
+
+
+def deviation_point(pins, gains):
+    """Input level where the gain first moves 1 dB from the lowest level's, interpolated.
+
+    Returns the level, whether the gain fell there and whether it rose. A sweep that never
+    moves 1 dB gives its top level with neither.
+    """
+    change = gains - gains[0]
+    for index in range(1, len(pins)):
+        if abs(change[index]) >= DEVIATION_DB:
+            before, after = abs(change[index - 1]), abs(change[index])
+            fraction = (DEVIATION_DB - before) / (after - before)
+            point = pins[index - 1] + fraction * (pins[index] - pins[index - 1])
+            return float(point), change[index] < 0, change[index] > 0
+    return float(pins[-1]), False, False
+
+
+def measure(path):
+    pins, gains = level_gains(path)
+    p1db, compressed, expanded = deviation_point(pins, gains)
+    figures = {
+        "gain_small_db": float(gains[0]),
+        "gain_top_db": float(gains[-1]),
+        "p1db_dbm": p1db,
+        # with compressed = 0 and expanded = 0 the gain held within 1 dB up to the top level,
+        # so p1db_dbm is a lower bound, which is enough for a least-value row
+        "compressed": 1.0 if compressed else 0.0,
+        "expanded": 1.0 if expanded else 0.0,
+    }
+    return finite_figures(path, figures)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="Small-signal gain and input 1 dB point of a stepped 2.44 GHz tone, from ngspice wrdata "
+                    "of the quadrature products and the source's peak emf.")
+    parser.add_argument("--file", help=f"wrdata of {' '.join(COLUMNS[1:])} (default $SIGNOFF_DIR/{DATA_FILE})")
+    args = parser.parse_args(argv)
+
+    return report("tone_sweep", lambda: measure(args.file or signoff_file(DATA_FILE)))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
