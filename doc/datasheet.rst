@@ -488,7 +488,7 @@ The figures below come from the signoff run of ``runs/signoff_extracted.csv``. S
      - 1.44 / 4.33
      - 1.124 / 1.098
      - -4.26 / 26.88
-     - 31.6 mW / 18 nW
+     - 31.6 mW / 19 nW
      - 365 / 123
    * - ss_hot
      - 13.46 / -6.46
@@ -506,7 +506,7 @@ The figures below come from the signoff run of ``runs/signoff_extracted.csv``. S
      - 1.20 / 3.84
      - 1.125 / 1.090
      - 1.55 / 32.72
-     - 50.7 mW / 82 nW
+     - 50.7 mW / 81 nW
      - 156 / 115
    * - ff_hot
      - 14.69 / -5.84
@@ -524,7 +524,7 @@ The figures below come from the signoff run of ``runs/signoff_extracted.csv``. S
      - 1.55 / 4.72
      - 1.133 / 1.098
      - -1.89 / 26.53
-     - 33.1 mW / 55 nW
+     - 33.1 mW / 56 nW
      - 283 / 102
 
 No corner compresses by 1 dB in low gain up to +5 dBm, the top of the sweep, so the input 1 dB compression point is above +5 dBm. With en low the vcc current is at most 0.084 uA in either state of gain, and in low gain no npn13G2 sees more than 0.164 V collector to emitter (both at 1.98 V and 85 C). The model's low-gain gain lies within 0.001 dB of the low-gain S21.

@@ -212,7 +212,7 @@ The architecture was reviewed against the specification by hand calculation befo
      - A lumped stand-in for a series switch at rf_in (5 ohm, 0.3 pF) cost 0.8 dB of S21 at ss_bcs_cold and left S11 at -8.91 dB at ff_cold.
      - high
      - No series switch. With the gain switch in place S21 fell by 0.31 to 0.38 dB at every corner (11.45 dB at ss_bcs_cold) and S11 improved at every corner (-10.00 dB at ss_hot, the worst).
-     - s21 and s11 rows at every corner against ``runs/signoff_extracted_before_mode.csv``; the crossings rerun in both modes (``runs/crossings.csv``).
+     - s21 and s11 rows at every corner against ``runs/signoff_extracted_before_mode.csv``; the crossings rerun in both modes (``runs/crossings.csv``), where op and op_low failed to converge on the wired schematic at ss, wcs passives, 1.98 V and 85 C.
    * - V19
      - V14 and a failure note repeated S21 at ss_bcs_cold as 11.91 dB, a figure of an earlier run.
      - low

@@ -93,11 +93,11 @@ The low-gain rows are the project's own, at every corner, from the same signoff 
 | Corner | S21 high / low | Step | S11 high / low | NF high / low | mu high / low | IIP3 high / low | Power high / low | Settling fall / rise |
 |---|---|---|---|---|---|---|---|---|
 | tt | 14.12 / -5.56 dB | 19.68 dB | -13.00 / -12.50 dB | 1.65 / 5.20 dB | 1.125 / 1.097 | -1.74 / 29.40 dBm | 42.1 mW / 63 nW | 270 / 107 ns |
-| ss_cold | 13.03 / -5.38 dB | 18.41 dB | -12.97 / -11.58 dB | 1.44 / 4.33 dB | 1.124 / 1.098 | -4.26 / 26.88 dBm | 31.6 mW / 18 nW | 365 / 123 ns |
+| ss_cold | 13.03 / -5.38 dB | 18.41 dB | -12.97 / -11.58 dB | 1.44 / 4.33 dB | 1.124 / 1.098 | -4.26 / 26.88 dBm | 31.6 mW / 19 nW | 365 / 123 ns |
 | ss_hot | 13.46 / -6.46 dB | 19.92 dB | -10.00 / -11.31 dB | 2.29 / 6.81 dB | 1.138 / 1.115 | -4.92 / 25.08 dBm | 34.0 mW / 13 nW | 480 / 111 ns |
-| ff_cold | 13.34 / -5.04 dB | 18.38 dB | -12.77 / -13.44 dB | 1.20 / 3.84 dB | 1.125 / 1.090 | 1.55 / 32.72 dBm | 50.7 mW / 82 nW | 156 / 115 ns |
+| ff_cold | 13.34 / -5.04 dB | 18.38 dB | -12.77 / -13.44 dB | 1.20 / 3.84 dB | 1.125 / 1.090 | 1.55 / 32.72 dBm | 50.7 mW / 81 nW | 156 / 115 ns |
 | ff_hot | 14.69 / -5.84 dB | 20.54 dB | -13.05 / -12.94 dB | 1.80 / 5.97 dB | 1.125 / 1.098 | 0.42 / 30.68 dBm | 55.2 mW / 82 nW | 209 / 115 ns |
-| ss_bcs_cold | 11.45 / -5.90 dB | 17.35 dB | -11.75 / -12.31 dB | 1.55 / 4.72 dB | 1.133 / 1.098 | -1.89 / 26.53 dBm | 33.1 mW / 55 nW | 283 / 102 ns |
+| ss_bcs_cold | 11.45 / -5.90 dB | 17.35 dB | -11.75 / -12.31 dB | 1.55 / 4.72 dB | 1.133 / 1.098 | -1.89 / 26.53 dBm | 33.1 mW / 56 nW | 283 / 102 ns |
 
 The limits: step at least 15 dB, S11 at most -8 dB, NF at most 8 dB, mu at least 1.05, IIP3 at least +5 dBm and input 1 dB compression at least 0 dBm in low gain, power at most 5 mW at tt, settling at most 1 us. High-gain IIP3 is the model's, low-gain IIP3 the two tones' (2.440 and 2.460 GHz, -10 dBm a tone, over whole 50 ns beat periods). Power is from vcc in the mode-step transient's settled segments. No corner compresses by 1 dB up to +5 dBm in low gain, the sweep's top, so p1db_low reads +5 dBm as a lower bound. With en low the supply current is at most 0.084 uA in either state of gain (ff, 1.98 V, 85 C), and the largest collector-emitter voltage in low gain is 0.164 V. The real-number model takes its low-gain a1 from the low-gain S21, its a3 from the two-tone run and its NF from the low-gain noise run, and its gain lies within 0.001 dB of the low-gain S21.
 
@@ -115,16 +115,18 @@ The planted fault `tests/faults/shunt_gate_phase.patch` drives the shunt inducto
 
 ### Crossings
 
-Each block's shortest bench, and the compression fit, ran on the wired schematic with the routes at the crossings of the specification's ranges (`make crossings`, `runs/crossings.csv`). Before the first gain mend, slow transistors with fast passives at -40 C gave S21 9.75 dB and a transient gain of 9.68 dB (`runs/crossings_before_mend.csv`), so that crossing is kept as the corner ss_bcs_cold. Every row holds at every crossing. Supply power is a tt-only row, and the 51.1 mW at ff_wcs_hot is recorded beside it.
+Each block's shortest bench, in both modes, and the compression fit ran on the wired schematic with the routes and the gain switch at the crossings of the specification's ranges (`make crossings`, `runs/crossings.csv`), with the project's own rows judged beside the specification's. Before the first gain mend, slow transistors with fast passives at -40 C gave S21 9.75 dB and a transient gain of 9.68 dB (`runs/crossings_before_mend.csv`), so that crossing is kept as the corner ss_bcs_cold. Every row that was measured holds at every crossing. Supply power is a tt-only row, and the 51.1 mW at ff_wcs_hot is recorded beside it. At ss with wcs passives and 1.98 V, the op and op_low benches (run at 85 C) failed on the wired schematic with "timestep too small" in the transient operating point, so vce, vce_disabled, vce_low and idd_off were not measured there. The same conditions on the extracted core (the ss corners at 1.98 V and 85 C) pass in the sign-off run. The loop margin is thinnest at ff with wcs passives, 6.60 dB at 85 C.
 
-| Crossing | S21 | S11 | NF | mu | Loop margin | IIP3 fit | P1dB |
-|---|---|---|---|---|---|---|---|
-| ss, 1.98 V, -40 C | 14.06 dB | -12.85 dB | 1.29 dB | 1.115 | 9.72 dB | -3.46 dBm | -13.21 dBm |
-| ff, 1.62 V, 85 C | 14.54 dB | -10.79 dB | 1.68 dB | 1.117 | 10.61 dB | -5.50 dBm | -15.10 dBm |
-| ss, bcs passives, -40 C | 11.86 dB | -10.33 dB | 1.44 dB | 1.126 | 11.71 dB | -4.34 dBm | -14.02 dBm |
-| ss, bcs passives, 85 C | 12.78 dB | -9.70 dB | 2.20 dB | 1.139 | 12.15 dB | -4.72 dBm | -14.31 dBm |
-| ff, wcs passives, -40 C | 15.50 dB | -13.03 dB | 0.99 dB | 1.102 | 8.20 dB | -4.18 dBm | -14.05 dBm |
-| ff, wcs passives, 85 C | 16.49 dB | -13.42 dB | 1.56 dB | 1.102 | 8.49 dB | -5.14 dBm | -14.56 dBm |
+| Crossing | S21 high | Step | S11 high / low | NF high / low | mu high / low | Loop margin | IIP3 low | Settling |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.98 V, -40 C | 13.70 dB | 18.55 dB | -14.28 / -11.65 dB | 1.40 / 3.83 dB | 1.125 / 1.090 | 7.96 dB | 30.56 dBm | 262 ns |
+| ff, 1.62 V, 85 C | 14.18 dB | 20.56 dB | -11.79 / -12.62 dB | 1.82 / 6.60 dB | 1.125 / 1.104 | 9.08 dB | 27.79 dBm | 279 ns |
+| ss, bcs passives, -40 C | 11.55 dB | 17.44 dB | -11.76 / -12.36 dB | 1.54 / 4.72 dB | 1.133 / 1.098 | 10.31 dB | 26.53 dBm | 283 ns |
+| ss, bcs passives, 85 C | 12.47 dB | 19.49 dB | -10.19 / -11.96 dB | 2.34 / 7.31 dB | 1.145 / 1.110 | 10.47 dB | 24.82 dBm | 373 ns |
+| ff, wcs passives, -40 C | 15.09 dB | 19.61 dB | -15.88 / -12.90 dB | 1.10 / 3.52 dB | 1.113 / 1.086 | 6.63 dB | 32.62 dBm | 205 ns |
+| ff, wcs passives, 85 C | 16.06 dB | 21.33 dB | -13.47 / -12.84 dB | 1.72 / 5.52 dB | 1.113 / 1.098 | 6.60 dB | 30.60 dBm | 270 ns |
+
+No crossing compresses by 1 dB in low gain up to +5 dBm.
 
 ### Routes and the gain re-mend
 
