@@ -45,8 +45,8 @@ def report(tool, compute):
     return 0
 
 
-def read_columns(path, columns):
-    """Columns of wrdata with wr_vecnames and wr_singlescale, by their header names."""
+def data_lines(path):
+    """Numbered, split lines of a text file without blank and comment lines; an empty file fails."""
     try:
         with open(path, encoding="ascii") as handle:
             lines = handle.read().splitlines()
@@ -57,6 +57,12 @@ def read_columns(path, columns):
              if line.strip() and not line.lstrip().startswith("#")]
     if not lines:
         raise MeasureError(f"{path}: empty file")
+    return lines
+
+
+def read_columns(path, columns):
+    """Columns of wrdata with wr_vecnames and wr_singlescale, by their header names."""
+    lines = data_lines(path)
 
     number, header = lines[0]
     if tuple(name.lower() for name in header) != columns:

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from measure.figures import MeasureError, finite_figures, parse_number, report, signoff_file
+from measure.figures import MeasureError, data_lines, finite_figures, parse_number, report, signoff_file
 
 DATA_FILE = "mirror_step.txt"
 WINDOW = 100e-9
@@ -17,16 +17,7 @@ def read_wrdata(path):
 
     Columns after the first two are allowed and not used.
     """
-    try:
-        with open(path, encoding="ascii") as handle:
-            lines = handle.read().splitlines()
-    except (OSError, UnicodeDecodeError) as err:
-        raise MeasureError(f"cannot read {path}: {err}") from None
-
-    lines = [(number, line.split()) for number, line in enumerate(lines, start=1)
-             if line.strip() and not line.lstrip().startswith("#")]
-    if not lines:
-        raise MeasureError(f"{path}: empty file")
+    lines = data_lines(path)
 
     number, header = lines[0]
     if len(header) < 3 or header[0].lower() != "time":
