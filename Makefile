@@ -12,13 +12,16 @@ deps:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# both configurations run whole and side by side, the drawn core's log printed after the
-# macro's, and either one's failure fails the target
-signoff: layout
+# the models configuration runs beside the drawn cells' own, which run one after another; their
+# logs are printed after its own, and any one's failure fails the target
+signoff: extracted
 	mkdir -p build
-	signoff run signoff/lna_core.toml > build/signoff_lna_core.log 2>&1 & core=$$!; \
+	{ status=0; for cell in $(DRAWN); do \
+	    signoff run signoff/$$cell.toml > build/signoff_$$cell.log 2>&1 || status=1; done; \
+	  exit $$status; } & drawn=$$!; \
 	  status=0; signoff run $(CONFIG) || status=1; \
-	  wait $$core || status=1; cat build/signoff_lna_core.log; exit $$status
+	  wait $$drawn || status=1; \
+	  for cell in $(DRAWN); do cat build/signoff_$$cell.log; done; exit $$status
 
 check: test model-test signoff
 
@@ -39,12 +42,13 @@ runs/emitter_impedance.txt: runs/emitter_impedance.spice cells/*.spice benches/s
 # every bench at the crossings of the specification's ranges, on the wired schematic;
 # missed rows are recorded as signoff sim words them, and a run that fails fails the target
 crossings:
-	$(PYTHON) runs/crossings.py --jobs 3
+	$(PYTHON) runs/crossings.py --jobs 2
 
-# wire loads of the schematic-only wrapper from the extracted core, and the gap that remains
-wire-loads: layout
-	signoff extract signoff/lna_core.toml lna_core
-	$(PYTHON) -m layout.wire_loads
+# wire loads of the drawn leaves' schematic-only wrappers from their extraction, and the gap
+# that remains on the core
+wire-loads: extracted
+	$(PYTHON) -m layout.wire_loads lna_core
+	$(PYTHON) -m layout.wire_loads gain_switch
 	$(PYTHON) runs/wire_load_gap.py
 
 # the compression sweep on the extracted core at tt, recorded with its failures
@@ -69,7 +73,7 @@ clean:
 k-sweep:
 	$(PYTHON) runs/k_sweep.py
 
-# core layout, drawn from the kit's pcells
+# the drawn blocks, each from the kit's pcells, and the macro's top cell from the two leaves
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
@@ -79,14 +83,47 @@ export KLAYOUT_PATH
 # folder and deletes them after loading, so each klayout gets its own folder to avoid a race
 # between builds that run side by side (signoff's fault builds)
 layout:
-	folder=$$(mktemp -d) && TMPDIR=$$folder klayout -zz -r layout/lna_core.py; status=$$?; rm -rf $$folder; exit $$status
+	for script in lna_core gain_switch lna_macro; do \
+	  folder=$$(mktemp -d) && TMPDIR=$$folder klayout -zz -r layout/$$script.py; status=$$?; rm -rf $$folder; \
+	  [ $$status -eq 0 ] || exit $$status; \
+	done
 
 # the rf routes' series inductance and resistance, drawn by the layout build, kept in cells/
 routes: layout
 	cp build/routes/lna_core_routes.spice cells/lna_core_routes.spice
+	cp build/routes/gain_switch_routes.spice cells/gain_switch_routes.spice
+	cp build/routes/lna_macro_routes.spice cells/lna_macro_routes.spice
 
 layout-plot: layout
 	$(PYTHON) layout/plot_layout.py
+
+# drawn cells, the two leaves and the macro's top cell, each with its own configuration signoff/CELL.toml
+DRAWN := lna_core gain_switch lna_macro
+
+# Magic's netlist of each drawn cell with its MOS fingers merged, stamped with the hash of its GDS.
+# signoff extract writes a copy of the project's netlist instead of Magic's while the cell's
+# extracted key is set, so the key's variable reduced_netlist is emptied here.
+# A drawing that does not match its schematic is left without a reduced netlist and the build
+# goes on, so that signoff's lvs judges it (a planted layout fault's build must not fail) and
+# no bench simulates an earlier drawing.
+.PHONY: extracted
+extracted: layout
+	for cell in $(DRAWN); do \
+	  rm -f build/reduced/$$cell.spice; \
+	  signoff extract -D reduced_netlist= signoff/$$cell.toml $$cell > build/extract_$$cell.log 2>&1; status=$$?; \
+	  cat build/extract_$$cell.log; \
+	  if [ $$status -eq 0 ]; then \
+	    $(PYTHON) -m layout.reduce_extraction $$cell || exit 1; \
+	  elif ! grep -q "the layout does not match the schematic" build/extract_$$cell.log; then \
+	    exit $$status; \
+	  fi; \
+	done
+
+# sp, noise, stability, op and tran at tt and ff_hot on Magic's netlist of the core and on the
+# reduced one, recorded with their wall times and failures
+.PHONY: reduction-comparison
+reduction-comparison: extracted
+	$(PYTHON) runs/reduction_comparison.py --jobs 2
 
 # the passband model against its testbench: the typical set must pass and the faulty sets must fail
 MODEL_BUILD := build/model

@@ -1,7 +1,10 @@
 * instance lines of the macro, included inside .subckt lna and at each deck's top level,
 * where signoff maps probes of the core's inner nets to the extracted netlist
-xswitch rf_in rf_out vcc gnd en gain en_core gain_switch
+xswitch switch_rf_in switch_rf_out vcc gnd en gain en_core switch_shunt_top switch_match_foot switch_shunt_foot gain_switch
+xswitch_routes link_rf_in link_switch_rf_out shunt_top match_foot shunt_foot switch_rf_in switch_rf_out switch_shunt_top switch_match_foot switch_shunt_foot gain_switch_routes
+xinductors shunt_top match_foot shunt_foot gain_switch_inductors
 xcore core_rf_in core_rf_out vcc gnd iref en_core core_emit core_fb core_tank core_vsw lna_core
-xroutes rf_in rf_out emit fb tank vsw core_rf_in core_rf_out core_emit core_fb core_tank core_vsw lna_core_routes
+xroutes link_core_rf_in link_core_rf_out emit fb tank vsw core_rf_in core_rf_out core_emit core_fb core_tank core_vsw lna_core_routes
 xtransformer emit fb gnd tfd_transformer
 xltank tank vsw tank_inductor
+xlinks rf_in link_rf_in rf_out rf_out link_rf_in link_core_rf_in link_core_rf_out link_switch_rf_out lna_macro_routes

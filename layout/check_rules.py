@@ -206,10 +206,19 @@ def window_size(layout, polygon):
     return tuple(sorted((round(box.width() * layout.dbu, 3), round(box.height() * layout.dbu, 3))))
 
 
+def no_npn(layout, cell, path):
+    for name, layer in (("emitter window (EmWind)", EMWIND), ("npn marker (TRANS)", TRANS)):
+        found = shapes(layout, cell, layer)
+        if not found.is_empty():
+            raise RuleError(f"{path}: {name} at {place(layout, found.bbox())} in {cell.name}, "
+                            f"which --no-npn says holds no npn13G2")
+
+
 def emitter_mismatches(layout, cell, path):
     windows = shapes(layout, cell, EMWIND)
     if windows.is_empty():
-        raise RuleError(f"{path}: no emitter window (EmWind) in {cell.name}, so no npn13G2 to compare")
+        raise RuleError(f"{path}: no emitter window (EmWind) in {cell.name}, so no npn13G2 to compare "
+                        f"(give --no-npn for a cell without one)")
     devices = shapes(layout, cell, TRANS)
     stray = windows.not_inside(devices)
     if not stray.is_empty():
@@ -232,7 +241,7 @@ def emitter_mismatches(layout, cell, path):
         f"where the others have {', '.join(f'{short:.3f} x {long:.3f}' for short, long in common)} um"
         for box, sizes in found if sizes != common
     ]
-    return len(violations), violations
+    return len(violations), len(found), violations
 
 
 def check_netlist(path, cell_name):
@@ -246,15 +255,23 @@ def check_netlist(path, cell_name):
         raise RuleError(f"{path}: no .subckt {cell_name}, so the layout is not the circuit simulated")
 
 
-def check(path, cell_name=None, netlist=None):
+def check(path, cell_name=None, netlist=None, npn=True):
     layout, cell = read_top(path, cell_name)
     if netlist:
         check_netlist(netlist, cell.name)
     distance, tie_violations = tie_distance(layout, cell, path)
     count, space_violations = spacing_violations(layout, cell)
-    mismatches, emitter_violations = emitter_mismatches(layout, cell, path)
-    figures = {"tie_distance_max_um": distance, "wide_spacing_violations": count,
-               "emitter_mismatch_count": mismatches}
+    figures = {"tie_distance_max_um": distance, "wide_spacing_violations": count}
+
+    # a cell without npn13G2 has no emitter to compare, so it reports the count of devices
+    # alone and leaves out the mismatch figure, which a row then can't read as a pass
+    if npn:
+        mismatches, devices, emitter_violations = emitter_mismatches(layout, cell, path)
+        figures["emitter_mismatch_count"] = mismatches
+    else:
+        no_npn(layout, cell, path)
+        devices, emitter_violations = 0, []
+    figures["npn_count"] = devices
     return figures, tie_violations + space_violations + emitter_violations
 
 
@@ -265,17 +282,21 @@ def main(argv=None):
     parser.add_argument("gds", help="layout file")
     parser.add_argument("--cell", help="cell to check (default: the only top cell)")
     parser.add_argument("--netlist", help="SPICE netlist that must define the checked cell ($SIGNOFF_NETLIST)")
+    parser.add_argument("--no-npn", action="store_true",
+                        help="the cell holds no npn13G2: fail on any emitter window or npn marker, "
+                             "and print no emitter mismatch figure")
     args = parser.parse_args(argv)
 
     try:
-        figures, violations = check(args.gds, args.cell, args.netlist)
+        figures, violations = check(args.gds, args.cell, args.netlist, npn=not args.no_npn)
     except RuleError as err:
         print(f"check_rules: {err}", file=sys.stderr)
         return 1
 
     print(f"tie_distance_max_um = {figures['tie_distance_max_um']:.6g}")
-    print(f"wide_spacing_violations = {figures['wide_spacing_violations']}")
-    print(f"emitter_mismatch_count = {figures['emitter_mismatch_count']}")
+    for name in ("wide_spacing_violations", "emitter_mismatch_count", "npn_count"):
+        if name in figures:
+            print(f"{name} = {figures[name]}")
     for line in violations:
         print(line)
     return 0

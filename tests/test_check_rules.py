@@ -85,7 +85,7 @@ def run_check(path, *args):
     return script_run.run_script("layout.check_rules", str(path), *args)
 
 
-def read_result(result):
+def read_result(result, npn=True):
     assert result.returncode == 0, result.stderr
     figures = {}
     violations = []
@@ -95,7 +95,11 @@ def read_result(result):
             figures[match.group(1)] = float(match.group(2))
         else:
             violations.append(line)
-    assert list(figures) == ["tie_distance_max_um", "wide_spacing_violations", "emitter_mismatch_count"]
+    if npn:
+        assert list(figures) == ["tie_distance_max_um", "wide_spacing_violations", "emitter_mismatch_count",
+                                 "npn_count"]
+    else:
+        assert list(figures) == ["tie_distance_max_um", "wide_spacing_violations", "npn_count"]
     return figures, violations
 
 
@@ -289,6 +293,39 @@ def test_longer_emitter_of_two(tmp_path, odd):
 def test_no_emitter(tmp_path):
     path = write_gds(tmp_path / "case.gds", SUBSTRATE, device=False)
     assert_fails(run_check(path), "no emitter window")
+    assert_fails(run_check(path), "give --no-npn")
+
+
+def test_device_count(tmp_path):
+    shapes = SUBSTRATE + npn(0, 40) + npn(10, 40) + npn(40, 20, turned=True)
+    figures, _ = check_case(tmp_path, shapes, device=False)
+    assert figures["npn_count"] == 3
+
+
+# a cell declared to hold no npn13G2
+
+def test_no_npn_cell(tmp_path):
+    path = write_gds(tmp_path / "case.gds", nplus(0, 0, 1, 1) + tie(12, 0, 13, 1), device=False)
+    figures, violations = read_result(run_check(path, "--no-npn"), npn=False)
+    assert figures["tie_distance_max_um"] == pytest.approx(12.0, abs=0.01)
+    assert figures["npn_count"] == 0
+    assert violations == []
+
+
+def test_no_npn_still_counts_spacing(tmp_path):
+    path = write_gds(tmp_path / "case.gds", SUBSTRATE + lines(METAL2, 12, 0.3, 15), device=False)
+    figures, _ = read_result(run_check(path, "--no-npn"), npn=False)
+    assert figures["wide_spacing_violations"] == 1
+
+
+def test_no_npn_refuses_an_emitter(tmp_path):
+    path = write_gds(tmp_path / "case.gds", SUBSTRATE)
+    assert_fails(run_check(path, "--no-npn"), "emitter window (EmWind) at")
+
+
+def test_no_npn_refuses_a_marker(tmp_path):
+    path = write_gds(tmp_path / "case.gds", SUBSTRATE + [(TRANS, (30, 30, 35, 35))], device=False)
+    assert_fails(run_check(path, "--no-npn"), "npn marker (TRANS) at")
 
 
 def test_emitter_outside_trans(tmp_path):

@@ -2,6 +2,7 @@ import importlib.util
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -12,7 +13,7 @@ CELLS = ROOT / "cells"
 
 # blocks that only the instance files place, and the macro's own subcircuits
 PLACED_ALONE = {"lna_core", "lna_core_wired", "lna_core_routes", "tfd_transformer", "tank_inductor",
-                "gain_switch"}
+                "gain_switch", "gain_switch_wired", "gain_switch_routes", "gain_switch_inductors", "lna_macro_routes"}
 WHOLE = {"lna", "lna_wired"}
 
 # include files by name, each marked wired or not
@@ -20,8 +21,10 @@ DEFINITIONS = {"lna.spice": False, "lna_wired.spice": True}
 INSTANCE_FILES = {"lna_top.spice": False, "lna_top_wired.spice": True,
                   "lna_top_loop.spice": False, "lna_top_loop_wired.spice": True}
 GENERATED = {"wired.spice": True, "netlist.spice": False}
-# written by benches/wired_bench.sh to include one generated file or the other
+# written by benches/command_bench.sh to include one generated file or the other
 SWAPPED = {"circuit.spice"}
+# the drawn leaves and their schematic-only wrappers with estimated wire loads
+WIRED = {"lna_core": "lna_core_wired", "gain_switch": "gain_switch_wired"}
 
 SUFFIXES = (".spice", ".sp", ".cir")
 INLINE_COMMENT = re.compile(r"(\s;|\s\$\s).*$")
@@ -85,6 +88,27 @@ def subcircuit(statement):
 
 def instances(text):
     return [statement for statement in statements(text) if statement[0] in "xX"]
+
+
+def places_macro(text):
+    """A bench of the drawn macro's own configuration, which places lna_macro with the lumped parts on its pins."""
+    return any(subcircuit(line) == "lna_macro" for line in instances(text))
+
+
+def macro_deck_faults(text):
+    """Why a deck of the macro's own does not place the drawn macro once, with no leaf beside it."""
+    placed = [subcircuit(line) for line in instances(text)]
+    faults = []
+    if placed.count("lna_macro") != 1:
+        faults.append(f"places lna_macro {placed.count('lna_macro')} times, expected once")
+    lumped = {"tfd_transformer", "tank_inductor", "gain_switch_inductors"}
+    leaves = sorted(set(placed) & ((PLACED_ALONE - lumped) | WHOLE))
+    if leaves:
+        faults.append(f"places {leaves} beside the macro")
+    composed = sorted(set(top_level_includes(text)) & (set(DEFINITIONS) | set(INSTANCE_FILES)))
+    if composed:
+        faults.append(f"includes {composed}, which compose the top level from the leaves")
+    return faults
 
 
 def placed_alone(text):
@@ -152,26 +176,52 @@ def instance_words(text):
     return [line.split() for line in instances(text)]
 
 
-def variant(words, core, split):
-    """The instance lines of cells/lna_top.spice with the core's subcircuit set and, for the loop, fb split."""
+def variant(words, wired, split):
+    """The instance lines of cells/lna_top.spice with the drawn leaves wired or not and, for the loop, fb split."""
     sides = {"lna_core_routes": "fb_drive", "tfd_transformer": "fb_secondary"}
     lines = []
     for line in words:
         name = subcircuit(" ".join(line))
-        if name == "lna_core":
-            line = line[:-1] + [core]
+        if wired and name in WIRED:
+            line = line[:-1] + [WIRED[name]]
         if split and name in sides:
             line = [sides[name] if word == "fb" else word for word in line]
         lines.append(line)
     return lines
 
 
-def agreement_faults(plain, other, core, split):
-    expected = variant(instance_words(plain), core, split)
+def agreement_faults(plain, other, wired, split):
+    expected = variant(instance_words(plain), wired, split)
     found = instance_words(other)
     if len(found) != len(expected):
         return [f"{len(found)} instance lines, expected {len(expected)}"]
     return [f"expected {' '.join(a)!r}, found {' '.join(b)!r}" for a, b in zip(expected, found) if a != b]
+
+
+def defined(path, supplied=()):
+    """Subcircuits that a file defines, itself or through its includes; supplied paths are skipped."""
+    names, pending, seen = set(), [Path(path)], set()
+    while pending:
+        current = pending.pop()
+        if current in seen or current.name in supplied:
+            continue
+        seen.add(current)
+        assert current.is_file(), f"{current} is included but missing"
+        for statement in statements(current.read_text()):
+            words = statement.split()
+            word = words[0].lower()
+            if word == ".subckt":
+                names.add(words[1].lower())
+            elif word in (".include", ".inc"):
+                target = words[1].strip("\"'").replace("$ROOT", str(ROOT))
+                pending.append(Path(target) if Path(target).is_absolute() else current.parent / target)
+    return names
+
+
+def undefined(instance_text, definitions, supplied=()):
+    """Subcircuits that instance lines place and that the definitions do not define."""
+    placed = {subcircuit(line) for line in instances(instance_text)}
+    return placed - defined(definitions, supplied)
 
 
 # files and script output
@@ -183,6 +233,10 @@ def source_files():
 
 
 SOURCES = source_files()
+
+# decks of the gain switch's own configuration, which place the drawn switch alone between ports
+SWITCH_DECKS = {bench["deck"] for bench in tomllib.loads((ROOT / "signoff" / "gain_switch.toml").read_text())["bench"]
+                if "deck" in bench}
 
 
 def test_the_sources_are_found():
@@ -224,6 +278,7 @@ def command_includes(tmp_path_factory):
     """wired.spice and netlist.spice as benches/command_bench.sh writes them for the command benches."""
     folder = tmp_path_factory.mktemp("command_bench")
     (folder / "header.spice").write_text("* corner header\n")
+    (folder / "extracted.spice").write_text("".join(f".subckt {name} a b\n.ends {name}\n" for name in WIRED))
     environment = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"),
                        SIGNOFF_NETLIST=str(folder / "extracted.spice"))
     result = subprocess.run(["bash", "-c", f'root="{ROOT}"; bench=decks; source "$root/benches/command_bench.sh"; '
@@ -240,7 +295,8 @@ def test_the_scripts_write_every_deck(written):
 
 # placement
 
-@pytest.mark.parametrize("name", sorted(SOURCES))
+@pytest.mark.parametrize("name", sorted(name for name, text in SOURCES.items()
+                                         if not places_macro(text) and name not in SWITCH_DECKS))
 def test_no_source_places_a_block_alone(name):
     assert placed_alone(SOURCES[name]) == []
 
@@ -249,9 +305,37 @@ def test_no_written_deck_places_a_block_alone(written):
     assert {name: placed_alone(text) for name, text in written.items() if placed_alone(text)} == {}
 
 
-@pytest.mark.parametrize("name", sorted(name for name, text in SOURCES.items() if is_deck(text)))
+@pytest.mark.parametrize("name", sorted(name for name, text in SOURCES.items()
+                                         if is_deck(text) and not places_macro(text) and name not in SWITCH_DECKS))
 def test_every_deck_composes_the_top_level(name):
     assert composition_faults(SOURCES[name]) == []
+
+
+@pytest.mark.parametrize("name", sorted(SWITCH_DECKS))
+def test_a_switch_deck_places_the_switch_once_with_its_routes_and_inductors(name):
+    placed = [subcircuit(line) for line in instances(SOURCES[name])]
+    assert placed.count("gain_switch") == 1
+    assert sorted(set(placed) & (PLACED_ALONE | WHOLE)) == ["gain_switch", "gain_switch_inductors", "gain_switch_routes"]
+    assert not set(top_level_includes(SOURCES[name])) & (set(DEFINITIONS) | set(INSTANCE_FILES))
+
+
+def test_the_switch_decks_are_found():
+    assert "benches/switch_sp.spice" in SWITCH_DECKS
+
+
+@pytest.mark.parametrize("name", sorted(name for name, text in SOURCES.items() if places_macro(text)))
+def test_a_macro_deck_places_the_macro_once_and_no_leaf(name):
+    assert macro_deck_faults(SOURCES[name]) == []
+
+
+@pytest.mark.parametrize("text, fault", [
+    ("title\nxmacro a b lna_macro\nxcore a b c lna_core\n.end\n", "lna_core"),
+    ("title\nxmacro a b lna_macro\nxagain a b lna_macro\n.end\n", "2 times"),
+    ("title\n.include lna_top.spice\nxmacro a b lna_macro\n.end\n", "lna_top.spice"),
+])
+def test_a_macro_deck_with_a_leaf_or_the_composed_top_level_is_refused(text, fault):
+    faults = macro_deck_faults(text)
+    assert len(faults) == 1 and fault in faults[0]
 
 
 def test_every_written_deck_composes_the_top_level(written):
@@ -273,26 +357,51 @@ def test_the_command_benches_include_one_instance_file(command_includes):
 
 # instance files and definitions
 
+@pytest.mark.parametrize("definitions, instance_file", [
+    ("lna.spice", "lna_top.spice"), ("lna.spice", "lna_top_loop.spice"),
+    ("lna_wired.spice", "lna_top_wired.spice"), ("lna_wired.spice", "lna_top_loop_wired.spice"),
+])
+def test_the_definitions_define_every_placed_block(definitions, instance_file):
+    assert undefined(cell(instance_file), CELLS / definitions) == set()
+
+
+def test_a_definitions_file_without_the_switch_routes_is_refused(tmp_path):
+    text = cell("lna.spice").replace(".include gain_switch_routes.spice\n", "")
+    (tmp_path / "lna.spice").write_text(text.replace(".include ", f".include {CELLS}/"))
+    assert undefined(cell("lna_top.spice"), tmp_path / "lna.spice") == {"gain_switch_routes"}
+
+
+def test_the_command_benches_define_every_placed_block(command_includes, tmp_path):
+    for name, instance_file in (("wired.spice", "lna_top_wired.spice"), ("netlist.spice", "lna_top.spice")):
+        (tmp_path / name).write_text(command_includes[name])
+        # the configured netlist (extracted.spice here) supplies the drawn leaves
+        missing = undefined(cell(instance_file), tmp_path / name, supplied={"extracted.spice", instance_file})
+        assert missing == (set() if name == "wired.spice" else set(WIRED)), name
+        if name == "netlist.spice":
+            assert defined(tmp_path / name, supplied={"extracted.spice"}) & set(WIRED) == set()
+
+
 def cell(name):
     return (CELLS / name).read_text()
 
 
 def test_the_plain_instance_file_places_each_block_once():
     placed = [subcircuit(line) for line in placed_alone(cell("lna_top.spice"))]
-    for name in ("lna_core", "lna_core_routes", "tfd_transformer", "tank_inductor"):
+    for name in ("lna_core", "lna_core_routes", "tfd_transformer", "tank_inductor", "gain_switch",
+                 "gain_switch_routes", "gain_switch_inductors", "lna_macro_routes"):
         assert placed.count(name) == 1, name
     # the loop variant splits fb between these two alone
     on_fb = [subcircuit(" ".join(line)) for line in instance_words(cell("lna_top.spice")) if "fb" in line[1:-1]]
     assert sorted(on_fb) == ["lna_core_routes", "tfd_transformer"]
 
 
-@pytest.mark.parametrize("name, core, split", [
-    ("lna_top_wired.spice", "lna_core_wired", False),
-    ("lna_top_loop.spice", "lna_core", True),
-    ("lna_top_loop_wired.spice", "lna_core_wired", True),
+@pytest.mark.parametrize("name, wired, split", [
+    ("lna_top_wired.spice", True, False),
+    ("lna_top_loop.spice", False, True),
+    ("lna_top_loop_wired.spice", True, True),
 ])
-def test_the_instance_files_agree(name, core, split):
-    assert agreement_faults(cell("lna_top.spice"), cell(name), core, split) == []
+def test_the_instance_files_agree(name, wired, split):
+    assert agreement_faults(cell("lna_top.spice"), cell(name), wired, split) == []
 
 
 @pytest.mark.parametrize("name, subckt, instance_file", [
@@ -359,17 +468,23 @@ def test_a_composed_deck_passes():
 
 
 def test_a_loop_split_on_the_wrong_sides_is_refused():
-    faults = agreement_faults(cell("lna_top.spice"), case("decks_top_loop_swapped.spice"), "lna_core", True)
+    faults = agreement_faults(cell("lna_top.spice"), case("decks_top_loop_swapped.spice"), False, True)
     assert len(faults) == 2
 
 
 def test_a_loop_file_without_the_split_is_refused():
-    assert agreement_faults(cell("lna_top.spice"), cell("lna_top.spice"), "lna_core", True) != []
+    assert agreement_faults(cell("lna_top.spice"), cell("lna_top.spice"), False, True) != []
 
 
 def test_a_wired_file_on_the_plain_core_is_refused():
-    faults = agreement_faults(cell("lna_top.spice"), case("decks_top_wired_plain_core.spice"), "lna_core_wired", False)
+    faults = agreement_faults(cell("lna_top.spice"), case("decks_top_wired_plain_core.spice"), True, False)
     assert len(faults) == 1 and "lna_core_wired" in faults[0]
+
+
+def test_a_wired_file_on_the_plain_switch_is_refused():
+    text = cell("lna_top_wired.spice").replace(" gain_switch_wired\n", " gain_switch\n")
+    faults = agreement_faults(cell("lna_top.spice"), text, True, False)
+    assert len(faults) == 1 and "gain_switch_wired" in faults[0]
 
 
 def test_a_definitions_file_with_pasted_lines_is_refused():

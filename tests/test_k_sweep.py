@@ -168,9 +168,10 @@ def test_run_decks_compose_the_wired_top_level(tmp_path, source):
         assert "$ROOT" not in text
         assert include_lines(folder / f"{bench}.spice") == [str(top), str(source / "benches" / "supplies.spice"),
                                                              str(instances)]
-    assert include_lines(top) == [str(cells / "lna_core_wired.spice"), str(cells / "lna_core_routes.spice"),
-                                  str(folder / "tfd_transformer.spice"), str(cells / "tank_inductor.spice"),
-                                  str(cells / "gain_switch.spice"), str(cells / "lna_top_wired.spice")]
+    wired = [str(folder / name) if name == "tfd_transformer.spice" else str(cells / name)
+             for name in include_lines(cells / "lna_wired.spice")]
+    assert str(cells / "lna_core_wired.spice") in wired and str(folder / "tfd_transformer.spice") in wired
+    assert include_lines(top) == wired
     transformer = (folder / "tfd_transformer.spice").read_text()
     assert ".param lprimary=6.000000e-10\n" in transformer
     assert ".param turns=0.800000\n" in transformer
