@@ -14,6 +14,7 @@ rm -f compression.txt
 
 simulate compression
 simulate compression_netlist
+print_s21_both
 
 line=$(grep -E "^gain +=" compression_netlist.log | tail -1)
 [ -n "$line" ] || { echo "compression: no gain in compression_netlist.log" >&2; exit 1; }

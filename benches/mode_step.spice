@@ -1,7 +1,7 @@
 ennead-front gain steps: a -30 dBm tone at 2.44 GHz while gain falls and rises again
 
-.include corner.spice
-.include wired.spice
+.include $ROOT/cells/lna.spice
+.include $ROOT/benches/supplies.spice
 
 ven en_drive 0 {vdd}
 ren en_drive en 1k
@@ -18,6 +18,9 @@ vsrc src 0 dc 0 sin(0 20m {freq})
 rsource src rf_in 50
 rload rf_out 0 50
 
+.include $ROOT/cells/lna_top.spice
+
+* klu, named in the log, which the measure checks
 .option klu
 
 * quadrature products for the tone, and the supply power
@@ -25,9 +28,9 @@ bout_i out_i 0 v = v(rf_out)*cos(2*pi*freq*time)
 bout_q out_q 0 v = v(rf_out)*sin(2*pi*freq*time)
 bpower power 0 v = -1e3*i(vvcc)*v(vcc)
 
-* a fixed 40 ps step, with trtol opened so that tmax alone sets it: the settling times match
-* runs at 20 and 5 ps, while the settled gains read low by about 2.5 dB in high gain and 0.4 dB
-* in low gain, which the settling, taken against each segment's own settled tone, does not see
+* a fixed 40 ps step, with trtol opened so that tmax alone sets it. The settling times match a
+* run at 10 ps, which took three times as long, while the settled tones read low by 2.7 dB in
+* high gain and 0.6 dB in low gain, so the measure takes no gain from this run.
 .control
 set num_threads=1
 set wr_vecnames

@@ -21,6 +21,7 @@ write_includes
 rm -f timing.spice bias_step.txt model_levels.txt model_ac.txt noise_in.txt lna_model.params \
     lna_model_tb.vvp lna_model_tb.log model_ac_low.txt noise_in_low.txt tone_level.spice \
     two_tone_low.txt two_tone_low.log two_tone_low.err
+print_s21_both
 
 measure() {
     (cd "$root" && python3 -m measure.model_fit "$@") || exit 1

@@ -33,18 +33,28 @@ option method=gear
 * extracted core, with every hbt at zero current; klu does not
 option klu
 save supply_ma vce_all vce_q1 vce_q2 vce_q3 vce_qd vce_q6 vce_qr vce_qh i(vvcc) v(iref) v(core_vsw) v(xcore.base) v(xcore.vcas) v(xcore.xbody.xbuffer.e6) v(xcore.xbody.xfollower.e3) l.xtransformer.lprimary#branch
-tran 1n 3u
-meas tran vce_off_v max vce_all from=0.8u to=1u
+* the run starts from zero charge and not from an operating point. Newton's first steps from zero
+* give the mirror's reference hbt a nan temperature on its self-heating node, and with en low at
+* ss with wcs passives, 1.98 V and 85 C the gmin and source steps then failed under klu. en low
+* is read once it has held to 10 mV.
+tran 1n 3u uic
+meas tran vce_off_early_v max vce_all from=0.6u to=0.8u
+meas tran vce_off_end_v max vce_all from=0.8u to=1u
 meas tran vce_on_v max vce_all from=2.8u to=3u
-let vce_max = max(vce_off_v, vce_on_v)
-echo vce_max_v = $&vce_max
+let vce_off_drift = abs(vce_off_end_v - vce_off_early_v)
+if vce_off_drift > 0.01
+  echo en low has not settled
+else
+  let vce_max = max(vce_off_end_v, vce_on_v)
+  echo vce_off_v = $&vce_off_end_v
+  echo vce_max_v = $&vce_max
+end
 meas tran vce_q1_v avg vce_q1 from=2.9u to=3u
 meas tran vce_q2_v avg vce_q2 from=2.9u to=3u
 meas tran vce_q3_v avg vce_q3 from=2.9u to=3u
 meas tran vce_q6_v avg vce_q6 from=2.9u to=3u
 meas tran vce_ref_v avg vce_qr from=2.9u to=3u
 meas tran vce_helper_v avg vce_qh from=2.9u to=3u
-meas tran supply_off_ma avg supply_ma from=0.9u to=1u
 meas tran supply_on_ma avg supply_ma from=2.9u to=3u
 * q1's emitter current through the primary, 24 times iref when the mirror holds
 meas tran q1_emitter_a avg l.xtransformer.lprimary#branch from=2.9u to=3u

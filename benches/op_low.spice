@@ -34,7 +34,8 @@ bsupply supply_ua 0 v = -1e6*i(vvcc)
 .control
 set num_threads=1
 save vce_all supply_ua v(en_core)
-tran 20n 45u
+* from zero charge, as in the op bench, since the en-low operating point can fail
+tran 20n 45u uic
 
 * each state read at its end and 1.5 to 2 us before
 meas tran vce_low_early_v max vce_all from=6.8u to=7u

@@ -1,7 +1,7 @@
 ennead-front low gain: a 2.44 GHz tone stepped from -10 to +5 dBm available
 
-.include corner.spice
-.include wired.spice
+.include $ROOT/cells/lna.spice
+.include $ROOT/benches/supplies.spice
 
 ven en_drive 0 {vdd}
 ren en_drive en 1k
@@ -24,7 +24,9 @@ bsrc src 0 v = v(envelope)*sin(2*pi*freq*time)
 rsource src rf_in 50
 rload rf_out 0 50
 
+.include $ROOT/cells/lna_top.spice
 
+* klu, named in the log, which the measure checks
 .option klu
 
 bout_i out_i 0 v = v(rf_out)*cos(2*pi*freq*time)

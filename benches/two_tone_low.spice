@@ -1,7 +1,7 @@
 ennead-front low gain: two tones at 2.440 and 2.460 GHz, -10 dBm available each
 
-.include corner.spice
-.include wired.spice
+.include $ROOT/cells/lna.spice
+.include $ROOT/benches/supplies.spice
 
 ven en_drive 0 {vdd}
 ren en_drive en 1k
@@ -14,7 +14,9 @@ vtone2 mid 0 dc 0 sin(0 200m 2.460g)
 rsource src rf_in 50
 rload rf_out 0 50
 
+.include $ROOT/cells/lna_top.spice
 
+* klu, named in the log, which the measure checks
 .option klu
 
 * 20 ns for the dc blocks' rf start, which still shows 5 ns in, then two whole beat periods

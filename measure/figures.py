@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -31,6 +32,18 @@ def signoff_file(name):
     if not folder:
         raise MeasureError("SIGNOFF_DIR is not set and no --file was given")
     return os.path.join(folder, name)
+
+
+def require_klu(path):
+    """An ngspice log that names KLU as its one direct linear solver."""
+    try:
+        with open(path, encoding="utf-8", errors="replace") as handle:
+            text = handle.read()
+    except OSError as err:
+        raise MeasureError(f"cannot read {path}: {err}") from None
+    solvers = sorted(set(re.findall(r"(?m)^Using (.+?) as Direct Linear Solver", text)))
+    if solvers != ["KLU"]:
+        raise MeasureError(f"{path} names {' and '.join(solvers) or 'no solver'}, KLU expected")
 
 
 def report(tool, compute):

@@ -1,16 +1,13 @@
 import argparse
-import math
 import sys
 
 import numpy as np
 
-from measure.figures import MeasureError, finite_figures, read_columns, report, signoff_file
+from measure.figures import MeasureError, finite_figures, read_columns, report, require_klu, signoff_file
 
 DATA_FILE = "mode_step.txt"
 COLUMNS = ("time", "out_i", "out_q", "power", "v(gain_drive)")
 FREQUENCY = 2.44e9
-PIN_DBM = -30.0
-SOURCE_OHM = 50.0
 
 CYCLES = 10
 REFERENCE = 200e-9
@@ -87,9 +84,7 @@ def segment(trace, start, stop, what, path):
     return settled, settle, (bounds[-1] - REFERENCE, bounds[-1])
 
 
-def measure(path, pin_dbm=PIN_DBM):
-    if not math.isfinite(pin_dbm):
-        raise MeasureError(f"input power {pin_dbm} dBm is not finite")
+def measure(path):
     data = read_wrdata(path)
     time = data["time"]
     trace = {name: Integral(time, data[name]) for name in ("out_i", "out_q", "power")}
@@ -116,15 +111,13 @@ def measure(path, pin_dbm=PIN_DBM):
         raise MeasureError(f"{path}: the settled high-gain supply power is not positive "
                            f"({power['rise']:.4g} mW), so the power trace has the wrong sign")
 
-    incident = 20 * math.log10(math.sqrt(2 * SOURCE_OHM * 1e-3 * 10 ** (pin_dbm / 10)))
+    # no gains: the bench's 40 ps step reads the settled tones low, by 2.7 dB in high gain
     figures = {
         "settle_fall_ns": 1e9 * results["fall"][1],
         "settle_rise_ns": 1e9 * results["rise"][1],
         "mode_settle_ns": 1e9 * max(results["fall"][1], results["rise"][1]),
         "power_low_mw": abs(power["fall"]),
         "power_high_mw": power["rise"],
-        "gain_high_db": results["rise"][0] - incident,
-        "gain_low_db": results["fall"][0] - incident,
     }
     return finite_figures(path, figures)
 
@@ -134,11 +127,15 @@ def main(argv=None):
         description="Settling of the output tone after each edge of the gain pin, from ngspice wrdata "
                     "of the quadrature products, the supply power and the gain drive.")
     parser.add_argument("--file", help=f"wrdata of {' '.join(COLUMNS[1:])} (default $SIGNOFF_DIR/{DATA_FILE})")
-    parser.add_argument("--pin", type=float, default=PIN_DBM,
-                        help=f"available tone power in dBm, for the gains (default {PIN_DBM:g})")
+    parser.add_argument("--klu-log", help="ngspice log of the run, which must name KLU as its solver")
     args = parser.parse_args(argv)
 
-    return report("mode_settle", lambda: measure(args.file or signoff_file(DATA_FILE), args.pin))
+    def compute():
+        if args.klu_log:
+            require_klu(args.klu_log)
+        return measure(args.file or signoff_file(DATA_FILE))
+
+    return report("mode_settle", compute)
 
 
 if __name__ == "__main__":

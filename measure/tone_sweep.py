@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from measure.figures import MeasureError, finite_figures, read_columns, report, signoff_file
+from measure.figures import MeasureError, finite_figures, read_columns, report, require_klu, signoff_file
 from measure.mode_settle import Integral
 
 DATA_FILE = "tone_sweep.txt"
@@ -113,9 +113,15 @@ def main(argv=None):
         description="Small-signal gain and input 1 dB point of a stepped 2.44 GHz tone, from ngspice wrdata "
                     "of the quadrature products and the source's peak emf.")
     parser.add_argument("--file", help=f"wrdata of {' '.join(COLUMNS[1:])} (default $SIGNOFF_DIR/{DATA_FILE})")
+    parser.add_argument("--klu-log", help="ngspice log of the run, which must name KLU as its solver")
     args = parser.parse_args(argv)
 
-    return report("tone_sweep", lambda: measure(args.file or signoff_file(DATA_FILE)))
+    def compute():
+        if args.klu_log:
+            require_klu(args.klu_log)
+        return measure(args.file or signoff_file(DATA_FILE))
+
+    return report("tone_sweep", compute)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from measure.figures import MeasureError, data_lines, finite_figures, parse_number, report, signoff_file
+from measure.figures import MeasureError, data_lines, finite_figures, parse_number, report, require_klu, signoff_file
 
 DATA_FILE = "two_tone.txt"
 F1 = 2.440e9
@@ -141,9 +141,15 @@ def main(argv=None):
                         help=f"available input power a tone in dBm (default {PIN_DBM:g})")
     parser.add_argument("--shift", action="store_true",
                         help="also analyse the beat period before the last and print the IIP3 difference")
+    parser.add_argument("--klu-log", help="ngspice log of the run, which must name KLU as its solver")
     args = parser.parse_args(argv)
 
-    return report("two_tone", lambda: measure(args.file or signoff_file(DATA_FILE), args.pin, args.shift))
+    def compute():
+        if args.klu_log:
+            require_klu(args.klu_log)
+        return measure(args.file or signoff_file(DATA_FILE), args.pin, args.shift)
+
+    return report("two_tone", compute)
 
 
 if __name__ == "__main__":

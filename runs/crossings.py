@@ -44,9 +44,9 @@ BENCHES = {
     "noise_low": ("benches/noise_low.spice", "python3 -m measure.noise_figure --name nf_low_db"),
     "stability_low": ("benches/stability_low.spice", "python3 -m measure.stability"),
     "op_low": ("benches/op_low.spice", None),
-    "mode_step": (None, "bash benches/wired_bench.sh mode_step mode_settle"),
-    "two_tone_low": (None, "bash benches/wired_bench.sh two_tone_low two_tone --shift"),
-    "tone_sweep_low": (None, "bash benches/wired_bench.sh tone_sweep_low tone_sweep"),
+    "mode_step": ("benches/mode_step.spice", "python3 -m measure.mode_settle --klu-log $SIGNOFF_DIR/run.log"),
+    "two_tone_low": ("benches/two_tone_low.spice", "python3 -m measure.two_tone --shift --klu-log $SIGNOFF_DIR/run.log"),
+    "tone_sweep_low": ("benches/tone_sweep_low.spice", "python3 -m measure.tone_sweep --klu-log $SIGNOFF_DIR/run.log"),
 }
 
 FIGURE_LINE = re.compile(r"^(\w+) (\w+)(?: [^:]*)?: (.*)$")
@@ -56,6 +56,9 @@ ROW_LINE = re.compile(r"^row (\w+), (.*)$")
 class CrossingError(Exception):
     pass
 
+
+# the drawn leaves, each simulated here from its schematic
+DRAWN = ["lna_core", "gain_switch"]
 
 # the composed top level's definitions and instance files, each beside its wired copy
 DEFINITIONS = ("$ROOT/cells/lna.spice", "$ROOT/cells/lna_wired.spice")
@@ -90,15 +93,16 @@ def toml_value(value):
 
 def write_config(benches):
     WORK.mkdir(parents=True, exist_ok=True)
-    lines = ['include = "signoff/ennead_front.limits.toml"', "",
-             "[[cell]]", 'name = "lna_core"', 'schematic = "cells/lna_core.spice"', 'layout = ""',
-             'bench = "sp"', 'reason = "an rf amplifier with no logic"', "",
-             "[spice]", 'options = "reltol=1e-4"', ""]
+    lines = ['include = "signoff/ennead_front.limits.toml"', ""]
+    for cell in DRAWN:
+        lines += ["[[cell]]", f'name = "{cell}"', f'schematic = "cells/{cell}.spice"', 'layout = ""',
+                  'bench = "sp"', 'reason = "an rf block with no logic"', ""]
+    lines += ["[spice]", 'options = "reltol=1e-4"', ""]
     for name in benches:
         deck, post = BENCHES[name]
         if deck is None:
             # a command bench, which includes the wired schematic itself
-            lines += ["[[bench]]", f'name = "{name}"', f'command = "{post}"', 'cell = "lna_core"', ""]
+            lines += ["[[bench]]", f'name = "{name}"', f'command = "{post}"', f"cell = {toml_value(DRAWN)}", ""]
             continue
         copy = WORK / Path(deck).name
         copy.write_text(wired((ROOT / deck).read_text(), deck))

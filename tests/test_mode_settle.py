@@ -1,5 +1,6 @@
 import importlib.util
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -12,8 +13,7 @@ from measure import mode_settle  # noqa: E402
 from measure.figures import MeasureError  # noqa: E402
 import script_run  # noqa: E402
 
-FIGURES = ["settle_fall_ns", "settle_rise_ns", "mode_settle_ns", "power_low_mw", "power_high_mw",
-           "gain_high_db", "gain_low_db"]
+FIGURES = ["settle_fall_ns", "settle_rise_ns", "mode_settle_ns", "power_low_mw", "power_high_mw"]
 
 # the waveforms are written by their generator into each test's folder
 spec = importlib.util.spec_from_file_location("mode_step_cases", CASES / "mode_step_cases.py")
@@ -49,8 +49,6 @@ def test_known_settling_in_both_orders(cases, name):
     assert figures["settle_fall_ns"] == pytest.approx(FALL_NS, abs=HALF_WINDOW_NS)
     assert figures["settle_rise_ns"] == pytest.approx(RISE_NS, abs=HALF_WINDOW_NS)
     assert figures["mode_settle_ns"] == figures["settle_rise_ns"]
-    assert figures["gain_high_db"] == pytest.approx(generator.GAIN_HIGH_DB, abs=0.01)
-    assert figures["gain_low_db"] == pytest.approx(generator.GAIN_LOW_DB, abs=0.01)
     assert figures["power_low_mw"] == pytest.approx(generator.POWER_LOW_MW, rel=1e-3)
     assert figures["power_high_mw"] == pytest.approx(generator.POWER_HIGH_MW, rel=1e-3)
 
@@ -66,11 +64,6 @@ def test_the_worst_edge_is_the_larger(cases):
     assert figures["settle_rise_ns"] - figures["settle_fall_ns"] > 30
 
 
-def test_pin_moves_the_gains(cases):
-    figures = mode_settle.measure(str(cases / "mode_step_fall_first.txt"), pin_dbm=-20)
-    assert figures["gain_high_db"] == pytest.approx(generator.GAIN_HIGH_DB - 10, abs=0.01)
-
-
 def test_script_prints_the_figures(cases):
     result = run_script("--file", str(cases / "mode_step_fall_first.txt"))
     figures = script_run.read_figures(result, FIGURES)
@@ -81,6 +74,34 @@ def test_script_reads_the_signoff_folder(cases, tmp_path):
     (tmp_path / mode_settle.DATA_FILE).write_text((cases / "mode_step_rise_first.txt").read_text())
     result = run_script(env={"SIGNOFF_DIR": str(tmp_path)})
     assert script_run.read_figures(result, FIGURES)["settle_fall_ns"] == pytest.approx(FALL_NS, abs=HALF_WINDOW_NS)
+
+# the run's log must name klu, and only klu
+ARGS, NAME, RESULT = (), "mode_step_fall_first.txt", FIGURES
+KLU_LOG = "Circuit: run\n\nUsing KLU as Direct Linear Solver\n"
+SOLVER_FAULTS = [
+    ("Using SPARSE 1.3 as Direct Linear Solver\n", "names SPARSE 1.3, KLU expected"),
+    ("Using KLU as Direct Linear Solver\nUsing SPARSE 1.3 as Direct Linear Solver\n", "names KLU and SPARSE 1.3"),
+    ("Circuit: run\n", "names no solver"),
+]
+
+
+def test_script_takes_a_log_that_names_klu(cases, tmp_path):
+    (tmp_path / "run.log").write_text(KLU_LOG)
+    result = run_script(*ARGS, "--file", str(cases / NAME), "--klu-log", str(tmp_path / "run.log"))
+    script_run.read_figures(result, RESULT)
+
+
+@pytest.mark.parametrize("text, fault", SOLVER_FAULTS)
+def test_script_refuses_a_log_without_klu_alone(cases, tmp_path, text, fault):
+    (tmp_path / "run.log").write_text(text)
+    result = run_script(*ARGS, "--file", str(cases / NAME), "--klu-log", str(tmp_path / "run.log"))
+    script_run.assert_fails(result, fault)
+
+
+def test_script_refuses_a_missing_log(cases, tmp_path):
+    result = run_script(*ARGS, "--file", str(cases / NAME), "--klu-log", str(tmp_path / "run.log"))
+    script_run.assert_fails(result, "cannot read")
+
 
 
 # inputs that must fail
@@ -135,3 +156,14 @@ def test_repeated_time_fails(cases, tmp_path):
     repeated = tmp_path / "repeated.txt"
     repeated.write_text("\n".join(lines) + "\n")
     script_run.assert_fails(run_script("--file", str(repeated)), "not strictly increasing")
+
+
+# the long transients of the configuration, each with klu in its deck and the check in its post
+def test_the_long_transients_check_their_solver():
+    benches = {bench["name"]: bench for bench in tomllib.loads((ROOT / "signoff" / "ennead_front.toml").read_text())["bench"]}
+    for name, module in (("mode_step", "mode_settle"), ("two_tone_low", "two_tone"), ("tone_sweep_low", "tone_sweep")):
+        bench = benches[name]
+        assert bench["post"].startswith(f"python3 -m measure.{module} "), name
+        assert bench["post"].endswith(" --klu-log $SIGNOFF_DIR/run.log"), name
+        deck = (ROOT / bench["deck"]).read_text().splitlines()
+        assert ".option klu" in deck, name
