@@ -284,6 +284,19 @@ def cmim(canvas, x, y, w, l):
     return cap_plates(device)
 
 
+def ground_ring(canvas, width, height):
+    """ptap1 ties and a Metal1 and Metal2 ring, 4 um wide, 2 um inside a block's outline."""
+    canvas.place("ptap1", {"w": f"{width - 4.0:g}u", "l": "4u"}, 2.0, 2.0)
+    canvas.place("ptap1", {"w": f"{width - 4.0:g}u", "l": "4u"}, 2.0, height - 6.0)
+    canvas.place("ptap1", {"w": "4u", "l": f"{height - 13.0:g}u"}, 2.0, 6.5)
+    canvas.place("ptap1", {"w": "4u", "l": f"{height - 13.0:g}u"}, width - 6.0, 6.5)
+    for layer in ("Metal1", "Metal2"):
+        canvas.rect(layer, 2.0, 2.0, width - 2.0, 6.0, "gnd")
+        canvas.rect(layer, 2.0, height - 6.0, width - 2.0, height - 2.0, "gnd")
+        canvas.rect(layer, 2.0, 2.0, 6.0, height - 2.0, "gnd")
+        canvas.rect(layer, width - 6.0, 2.0, width - 2.0, height - 2.0, "gnd")
+
+
 def save(canvas, source):
     # the gds and the routes subcircuit of the canvas's block; a short or a route
     # that can't be written fails the build after both are written where possible

@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from layout.draw import (Box, Canvas, cmim, mos_params, mos_strips, npn_params, npn_terminals,  # noqa: E402
+from layout.draw import (Box, Canvas, cmim, ground_ring, mos_params, mos_strips, npn_params, npn_terminals,  # noqa: E402
                          resistor, resistor_pins, save, spice_sizes)
 
 
@@ -584,15 +584,7 @@ HEIGHT = 330.0
 
 
 def ring(canvas):
-    canvas.place("ptap1", {"w": f"{WIDTH - 4.0:g}u", "l": "4u"}, 2.0, 2.0)
-    canvas.place("ptap1", {"w": f"{WIDTH - 4.0:g}u", "l": "4u"}, 2.0, HEIGHT - 6.0)
-    canvas.place("ptap1", {"w": "4u", "l": f"{HEIGHT - 13.0:g}u"}, 2.0, 6.5)
-    canvas.place("ptap1", {"w": "4u", "l": f"{HEIGHT - 13.0:g}u"}, WIDTH - 6.0, 6.5)
-    for layer in ("Metal1", "Metal2"):
-        canvas.rect(layer, 2.0, 2.0, WIDTH - 2.0, 6.0, "gnd")
-        canvas.rect(layer, 2.0, HEIGHT - 6.0, WIDTH - 2.0, HEIGHT - 2.0, "gnd")
-        canvas.rect(layer, 2.0, 2.0, 6.0, HEIGHT - 2.0, "gnd")
-        canvas.rect(layer, WIDTH - 6.0, 2.0, WIDTH - 2.0, HEIGHT - 2.0, "gnd")
+    ground_ring(canvas, WIDTH, HEIGHT)
     canvas.label("Metal2", Box(200.0, 2.0, 210.0, 6.0), "gnd")
 
     # the row's ties down to the ring

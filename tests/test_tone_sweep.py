@@ -107,32 +107,8 @@ def test_script_reads_the_signoff_folder(cases, tmp_path):
     result = run_script(env={"SIGNOFF_DIR": str(tmp_path)})
     assert script_run.read_figures(result, FIGURES)["p1db_dbm"] == 5
 
-# the run's log must name klu, and only klu
-ARGS, NAME, RESULT = (), "sweep_linear.txt", FIGURES
-KLU_LOG = "Circuit: run\n\nUsing KLU as Direct Linear Solver\n"
-SOLVER_FAULTS = [
-    ("Using SPARSE 1.3 as Direct Linear Solver\n", "names SPARSE 1.3, KLU expected"),
-    ("Using KLU as Direct Linear Solver\nUsing SPARSE 1.3 as Direct Linear Solver\n", "names KLU and SPARSE 1.3"),
-    ("Circuit: run\n", "names no solver"),
-]
-
-
-def test_script_takes_a_log_that_names_klu(cases, tmp_path):
-    (tmp_path / "run.log").write_text(KLU_LOG)
-    result = run_script(*ARGS, "--file", str(cases / NAME), "--klu-log", str(tmp_path / "run.log"))
-    script_run.read_figures(result, RESULT)
-
-
-@pytest.mark.parametrize("text, fault", SOLVER_FAULTS)
-def test_script_refuses_a_log_without_klu_alone(cases, tmp_path, text, fault):
-    (tmp_path / "run.log").write_text(text)
-    result = run_script(*ARGS, "--file", str(cases / NAME), "--klu-log", str(tmp_path / "run.log"))
-    script_run.assert_fails(result, fault)
-
-
-def test_script_refuses_a_missing_log(cases, tmp_path):
-    result = run_script(*ARGS, "--file", str(cases / NAME), "--klu-log", str(tmp_path / "run.log"))
-    script_run.assert_fails(result, "cannot read")
+def test_script_reads_only_a_log_that_names_klu_alone(cases, tmp_path):
+    script_run.check_solver_logs(run_script, tmp_path, ["--file", str(cases / "sweep_linear.txt")], FIGURES)
 
 
 
