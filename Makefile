@@ -123,7 +123,7 @@ extracted: layout
 # reduced one, recorded with their wall times and failures
 .PHONY: reduction-comparison
 reduction-comparison: extracted
-	$(PYTHON) runs/reduction_comparison.py --jobs 2
+	$(PYTHON) runs/reduction_comparison.py --jobs 3
 
 # the passband model against its testbench: the typical set must pass and the faulty sets must fail
 MODEL_BUILD := build/model

@@ -45,11 +45,11 @@ Pins
    * - rf_in
      - input
      - TopMetal2
-     - RF input from a 50 ohm source, DC blocked inside the core.
+     - RF input from a 50 ohm source, DC blocked inside the core and the gain switch. The pin sits at the macro's left edge, in the gap between the core and the gain switch.
    * - rf_out
      - output
-     - Metal5
-     - Emitter-follower output into 50 ohm, DC blocked inside the core.
+     - TopMetal2
+     - Emitter-follower output into 50 ohm, DC blocked inside the core, joined to the bypass line at the macro's right edge.
    * - vcc
      - supply
      - TopMetal2
@@ -64,12 +64,12 @@ Pins
      - Reference current of 0.5 mA sunk into the mirror. The pin sits at two VBE of the beta-helper mirror, 1.46 to 1.75 V over the corners, which is above vcc at -40 C (1.75 V at ss_cold with vcc at 1.62 V), so iref must come from a current source on a rail of at least 2.2 V. The testbenches use a 3.3 V rail with 100 kohm beside the source.
    * - en
      - input
-     - Metal1
-     - Static enable, high at vcc. Low opens the supply header, sinks iref to ground and opens every switch of the gain switch.
+     - Metal4
+     - Static enable, high at vcc, on the gain switch's lead at the gap. Low opens the supply header, sinks iref to ground and opens every switch of the gain switch.
    * - gain
      - input
-     - not drawn
-     - Static mode, vcc for high gain and ground for low gain (see Low-gain mode). A pin of the gain switch, which is not drawn yet.
+     - Metal4
+     - Static mode, vcc for high gain and ground for low gain (see Low-gain mode), on the gain switch's lead at the gap.
    * - emit
      - analog
      - TopMetal2
@@ -198,7 +198,7 @@ Characteristics
 
 Each figure names its source (model, schematic or extracted layout) and the run that made it. The runs are listed under Records. A dash means that the figure is not run at that corner.
 
-The tables of this section come from the last signoff run before the gain switch was added (``runs/signoff_extracted_before_mode.csv`` and the corner figures of that run). With the gain switch in place every row is still met: the high-gain S21, S11, NF, mu, IIP3 and power at every corner are those of the table under Low-gain mode, and every row's figure is in ``runs/signoff_extracted.csv``. The gain switch moved S21 by -0.31 to -0.38 dB, the noise figure by +0.13 dB at tt, and the loop margin to 7.36 dB at ff_hot, its weakest corner.
+The tables of this section come from the last signoff run before the gain switch was added (``runs/signoff_extracted_before_mode.csv`` and the corner figures of that run). With the gain switch in place every row is still met: the high-gain S21, S11, NF, mu, IIP3 and power at every corner are those of the table under Low-gain mode, and every row's figure is in ``runs/signoff_extracted_before_switch.csv``. The figures with the gain switch drawn are in ``runs/signoff_extracted.csv`` and in the README. The gain switch moved S21 by -0.31 to -0.38 dB, the noise figure by +0.13 dB at tt, and the loop margin to 7.36 dB at ff_hot, its weakest corner.
 
 .. list-table::
    :header-rows: 1
@@ -456,9 +456,9 @@ The core occupies 142,824 um2, a bounding box of 438 by 326 um, without the tran
 Low-gain mode
 -------------
 
-A static pin, gain, selects the mode: vcc for high gain and ground for low gain. In low gain the core is off, and the gain switch carries the signal from rf_in to rf_out through a 230 um sg13_hv nMOS, whose on-resistance and the dead buffer's Rsink and Rterm behind Cout form the pad. A 3.0 nH shunt inductor, switched in by a 280 um nMOS, and the permanent 12 nH lmatch tune out the core's input, about 1.6 pF with the core off. No switch sits in the high-gain path, and lmatch cancels the off switches' capacitance there. The core's enable is en AND gain and the switches' enable is en AND NOT gain, so with en low everything is off in both modes. Every switch channel is DC-blocked by cap_cmim and set through rppd resistors, at ground where the switch is on and at vcc where it is off, and every gate is driven through 20 kohm. The gain switch is not drawn yet and is simulated as a schematic with estimated wire loads, its inductors as lumped models with Q = 10.
+A static pin, gain, selects the mode: vcc for high gain and ground for low gain. In low gain the core is off, and the gain switch carries the signal from rf_in to rf_out through a 230 um sg13_hv nMOS, whose on-resistance and the dead buffer's Rsink and Rterm behind Cout form the pad. A 3.0 nH shunt inductor, switched in by a 280 um nMOS, and the permanent 12 nH lmatch tune out the core's input, about 1.6 pF with the core off. No switch sits in the high-gain path, and lmatch cancels the off switches' capacitance there. The core's enable is en AND gain and the switches' enable is en AND NOT gain, so with en low everything is off in both modes. Every switch channel is DC-blocked by cap_cmim and set through rppd resistors, at ground where the switch is on and at vcc where it is off, and every gate is driven through 20 kohm. The gain switch is drawn as a leaf block below the core, and its inductors are lumped models with Q = 10 on its TopMetal2 pins (see the README for its layout and sign-off figures).
 
-The figures below come from the signoff run of ``runs/signoff_extracted.csv``. S21, S11, NF, mu and the supply currents are from the extracted core, high-gain IIP3 is the model's, and low-gain IIP3, the compression sweep and the settling come from command benches on the schematic with estimated wire loads, which print S21 in both modes on both netlists (within 0.1 dB at tt). Settling is the time after an edge of gain until the output tone, -30 dBm in, stays within 0.5 dB of its settled amplitude. Power is from vcc in the settled segments of the same transient.
+The figures below come from the signoff run of ``runs/signoff_extracted_before_switch.csv``, the last before the gain switch was drawn; the README gives the figures with the drawn switch. S21, S11, NF, mu and the supply currents are from the extracted core, high-gain IIP3 is the model's, and low-gain IIP3, the compression sweep and the settling come from command benches on the schematic with estimated wire loads, which print S21 in both modes on both netlists (within 0.1 dB at tt). Settling is the time after an edge of gain until the output tone, -30 dBm in, stays within 0.5 dB of its settled amplitude. Power is from vcc in the settled segments of the same transient.
 
 .. list-table::
    :header-rows: 1
@@ -573,7 +573,7 @@ Records
    * - sign-off run
      - The last whole ``signoff run signoff/ennead_front.toml`` (signoff 1.6c, verdict SIGNOFF PASS)
      - extracted core, except the compression bench, which sweeps the schematic with estimated wire loads
-     - ``runs/corner_figures.csv`` (``make corner-figures``) and ``runs/signoff_extracted.csv``
+     - ``runs/corner_figures.csv`` (``make corner-figures``) and ``runs/signoff_extracted_before_switch.csv``
    * - core run
      - The lvs check of ``signoff run signoff/lna_core.toml``, figure lna_core.area_um2
      - drawn layout
@@ -585,7 +585,7 @@ Records
    * - model bench
      - The bench model of the same sign-off run, at every corner
      - model, fitted on the schematic with estimated wire loads, against the extracted core
-     - ``runs/corner_figures.csv`` and ``runs/signoff_extracted.csv``
+     - ``runs/corner_figures.csv`` and ``runs/signoff_extracted_before_switch.csv``
    * - two-tone run
      - ``make two-tone``, two tones at 2.440 and 2.441 GHz at tt and ss_cold
      - schematic with estimated wire loads

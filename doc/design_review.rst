@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed against the specification by hand calculation before any circuit was drawn. A second reading of the architecture added cases E1 and E2, and the first simulations of the circuit added D1 to D4. The first cut was then run at its corners and at the crossings of the specification's ranges, and the plan for the drawn core and the model was read again, which added V1 to V13. The drawn core was then run again, with route inductance and held-out crossings, which added V14 to V17, and the plan for the low-gain mode was read against it, which added W1 to W6. The routes were then run with a lumped stand-in for the gain switch, which added V18 and V19. Each finding below gives its failing case, its severity, the fix, and the run or test that covers it. Figures come from the schematic with estimated wire loads unless a row says otherwise.
+The architecture was reviewed against the specification by hand calculation before any circuit was drawn. A second reading of the architecture added cases E1 and E2, and the first simulations of the circuit added D1 to D4. The first cut was then run at its corners and at the crossings of the specification's ranges, and the plan for the drawn core and the model was read again, which added V1 to V13. The drawn core was then run again, with route inductance and held-out crossings, which added V14 to V17, and the plan for the low-gain mode was read against it, which added W1 to W6. The routes were then run with a lumped stand-in for the gain switch, which added V18 and V19. The plan for the reduced extraction, the drawn gain switch and the macro's top cell was read against the sign-off flow, which added X1 to X4. Each finding below gives its failing case, its severity, the fix, and the run or test that covers it. Figures come from the schematic with estimated wire loads unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -217,4 +217,24 @@ The architecture was reviewed against the specification by hand calculation befo
      - V14 and a failure note repeated S21 at ss_bcs_cold as 11.91 dB, a figure of an earlier run.
      - low
      - Both now give the figures of the named runs.
-     - Read against ``runs/signoff_extracted.csv``.
+     - Read against ``runs/signoff_extracted_before_switch.csv``.
+   * - X1
+     - The benches simulate the core's reduced netlist, which signoff checks against the schematic and Magic's capacitance but not against the present GDS, so a layout fault that rebuilds only the GDS leaves the benches on the unfaulted drawing's netlist.
+     - high
+     - ``make extracted`` builds the GDS, runs ``signoff extract`` and the reduction (``layout/reduce_extraction.py``) together, and every layout fault's build is that target. The reduced netlist names the sha256 of the GDS it came from (dates zeroed), and the netlists bench counts the reduced netlists whose GDS has changed. A drawing that no longer matches its schematic is left without a reduced netlist, so no bench can simulate an earlier one.
+     - stale_netlists row (at most 0) in ``signoff/ennead_front.toml`` and in each drawn cell's configuration; ``tests/test_reduce_extraction.py`` (a stale hash refused, fingers merged into the schematic's form, devices that differ in a net or a size kept apart, capacitors unchanged in number and sum, a garbled or empty netlist refused); ``runs/reduction_comparison.csv``.
+   * - X2
+     - Once the switch is drawn its wire loads leave the netlist, so the compression fit would run with a bare switch while the extraction carries more capacitance at rf_in.
+     - medium
+     - ``layout/wire_loads.py`` takes the cell and writes ``cells/gain_switch_wires.spice`` from the switch's extraction, as for the core (``make wire-loads``), and ``cells/gain_switch_wired.spice`` places it in the wired top level.
+     - model_s21 row at every corner; the model and compression benches print S21 in both modes on the configured netlist beside the wired schematic (13.83 against 13.81 dB and -5.54 against -5.53 dB at tt).
+   * - X3
+     - The shunt-gate fault patched a schematic that no bench simulates once the switch has a layout, and a project netlist is taken by signoff only where it matches the schematic, so a slip that LVS sees could not reach any bench through the switch's reduced netlist.
+     - medium
+     - The slip is drawn: ``tests/faults/shunt_gate_phase.patch`` hangs the shunt switch's gate resistor on the other phase in ``layout/gain_switch.py``, and its build is ``make extracted``. In ``signoff/ennead_front.toml`` the switch is simulated from signoff's own extraction, which has no fingers worth merging (127 devices against 121).
+     - lvs fault entry in ``signoff/gain_switch.toml``; s11_low fault entry in ``signoff/ennead_front.toml`` (s11_low -3.90 dB at tt with the slip, against -12.48 dB).
+   * - X4
+     - Each leaf was checked alone and the top level existed only as SPICE, so a spacing violation between the blocks or a core enable wired to the switches' enable passed every check.
+     - medium
+     - ``layout/lna_macro.py`` places both leaves, draws the rf_in link, the bypass line, en_core, vcc and gnd between them and labels the macro's pins, and ``signoff/lna_macro.toml`` runs DRC, LVS against ``cells/lna_macro.spice``, the rules bench and a gain_step row on the extracted macro. The links' inductance goes through ``layout/routes.py`` into ``cells/lna_macro_routes.spice``, which every top level composes.
+     - drc, lvs and the gain_step row of ``signoff/lna_macro.toml``; the planted fault ``tests/faults/macro_core_enable.patch`` (core enable on en), caught by LVS.

@@ -80,3 +80,9 @@ Bypass left on with en low
 
 High-gain operating point and the order of the deck
    With the gain switch in place, the extracted core's high-gain operating point in the model's small-signal deck failed every gmin and source step, and ngspice fell back to a transient operating point, which the bench rejects. The same circuit with the macro placed after the deck's sources, the order that signoff writes into its own decks, converges at every corner. The model's small-signal deck now includes the netlist after its sources.
+
+Off bypass shorted by its own finger straps
+   The gain switch's bypass and shunt nMOS first carried Metal2 and Metal3 over the whole length of each finger's source and drain strips, to lower their resistance. That raised the coupling between drain and source strips from about 10 fF to over 50 fF, which at 2.44 GHz shorted the off bypass: its isolation between 50 ohm ports with the inductors in place fell to 21.2 to 21.4 dB. The strips are now widened on Metal1 alone, and the isolation is 29.06 dB at ss_cold, the worst corner, against the row's 25 dB.
+
+Operating point at ss, wcs passives, 1.98 V and 85 C
+   At that crossing the op and op_low benches stopped with "timestep too small" on the wired schematic. Newton's first steps from all nodes at zero gave the mirror's reference transistor a NaN temperature on its self-heating node ("The temperature limiting function received NaN"), and with en low the KLU solver did not recover through gmin or source stepping. The operating point was marginal, not ill-defined: the sparse solver, the default reltol, en high at the start, or that transistor without self-heating each converged, and no net floated. Both benches now start their transient from zero charge (uic) instead of an operating point, and op reads the en-low voltages only once they have held to 10 mV over two windows. The figures match the operating-point start to 0.2 mV at that crossing, and the crossings rerun measured every row there (``runs/crossings.csv``).

@@ -34,51 +34,60 @@ A static pin `gain` selects the mode. At vcc the macro is the amplifier above. A
  en, gain -- inverter, NOR  -- switch enable (en AND NOT gain)
 ```
 
-No switch sits in the high-gain path, so high gain pays only for the capacitance of the off switches, which lmatch cancels. With en low every switch is open and the core is off in both modes. Each switch's gate is driven through a 20 kohm rppd resistor, so its channel capacitance floats, and each RF port of the bypass and the inductors is DC-blocked by cap_cmim, so that every channel sits at ground where its switch is on and at vcc where it is off. The gain switch is not drawn yet: it is a schematic with estimated wire loads, and its inductors are lumped models with Q = 10 like the others.
+No switch sits in the high-gain path, so high gain pays only for the capacitance of the off switches, which lmatch cancels. With en low every switch is open and the core is off in both modes. Each switch's gate is driven through a 20 kohm rppd resistor, so its channel capacitance floats, and each RF port of the bypass and the inductors is DC-blocked by cap_cmim, so that every channel sits at ground where its switch is on and at vcc where it is off. The gain switch is drawn as a leaf block of its own, and its inductors lmatch and lshunt are lumped models with Q = 10 like the others, hung on its TopMetal2 pins.
 
-The drawn core (`lna_core`) holds every block but the inductors and the gain switch. The top level is composed once, in `cells/lna_top.spice`: the gain switch, the core, the series inductance and resistance of its six RF routes (`cells/lna_core_routes.spice`, generated from the drawn rectangles), the lumped transformer and the tank inductor. `cells/lna.spice` includes those instance lines inside its subcircuit, and every testbench includes them at its own top level, where signoff maps the core's inner nets to the extracted netlist.
+The macro is drawn as two leaf blocks and a top cell, each by its own KLayout script on the kit's PCells. The core (`lna_core`, `layout/lna_core.py`, 440 by 330 um) holds every block but the inductors and the gain switch. The gain switch (`gain_switch`, `layout/gain_switch.py`, 296 by 196 um) holds the mode logic, the bypass and shunt switches, their DC blocks and their gate resistors, and sits 20 um below the core's lower edge. The top cell (`lna_macro`, `layout/lna_macro.py`) places both and draws their links: rf_in from the macro's pin at the left edge through the switch's rf_in into the core's rf_in lead, a 10 um TopMetal2 bypass line from the switch's rf_out along the gap and up the core's right edge to its rf_out, en_core, vcc and three ground straps. The macro measures 470 by 544 um (255,694 um2 by signoff's LVS). `layout/draw.py` holds the canvas, boxes, layer table and vias that the three scripts share.
+
+The top level is composed once, in `cells/lna_top.spice`: the gain switch with lmatch and lshunt, the core, the series inductance and resistance of the drawn RF routes of both leaves and of the top cell's links (`cells/lna_core_routes.spice`, `cells/gain_switch_routes.spice` and `cells/lna_macro_routes.spice`, generated from the drawn rectangles), the lumped transformer and the tank inductor. `cells/lna.spice` includes those instance lines inside its subcircuit, and every testbench includes them at its own top level, where signoff maps the blocks' inner nets to their extracted netlists.
+
+Magic extracts the core's supply header, one sg13_hv_pmos of ng = 600 in the schematic, as 600 instances, which made the transient bench take over 11 minutes a corner. `make extracted` therefore builds the GDS, runs `signoff extract` and then `layout/reduce_extraction.py`, which merges instances of one MOS model that share gate, bulk, the unordered drain and source pair and every size parameter into one instance in the schematic's form (widths and fingers summed, junction areas and perimeters summed on their nodes). Every capacitor, resistor, HBT and unmatched device stays as Magic wrote it, so the capacitance is Magic's exactly, and no merge uses m=, which would share one mismatch draw among the copies. The reduced netlist records the hash of the GDS it came from, and a netlists bench in each configuration fails a stale one. The core is simulated from its reduced netlist (1,060 devices written as 460). The gain switch is simulated from signoff's own extraction in the models configuration, since signoff takes a project netlist only where it matches the schematic, which would keep a drawn slip of the switch away from every bench, and its 127 devices would merge only to 121. Magic's netlists and the reduced core agree within 0.001 dB on every row figure of the sp, noise, stability, op and tran benches at tt and ff_hot (S11 at ff_hot and NF differ in the last printed digit), with S22 within 0.003 dB and the least stability factor k within 0.03 (`runs/reduction_comparison.csv`, `make reduction-comparison`, three runs at a time). The transient bench took 638 s at tt and 637 s at ff_hot on Magic's netlist and 85 and 75 s on the reduced one, and the op bench 107 and 92 s against 41 and 40 s.
 
 ## Results
 
-The datasheet (`doc/datasheet.rst`) gives every figure at every corner with its plots. Figures from one `signoff run signoff/ennead_front.toml`, which ends SIGNOFF PASS, on the extracted core (build/gds/lna_core.gds through signoff's capacitance-only extraction) with the route inductance, the lumped transformer and the tank inductor, copied in `runs/signoff_extracted.csv`. The worst column covers the lock's five corners and the kept crossing ss_bcs_cold.
+The datasheet (`doc/datasheet.rst`) gives the figures at every corner with its plots, from the runs it names. The figures below come from one `signoff run signoff/ennead_front.toml`, which ends SIGNOFF PASS, copied in `runs/signoff_extracted.csv`. The core is simulated from its reduced extraction and the gain switch from signoff's extraction, both capacitance-only, with the route inductance of both leaves and of the top cell's links, the lumped transformer, the tank inductor and the switch's inductors. The worst column covers the lock's five corners and the kept crossing ss_bcs_cold.
 
 | Row | Limit | tt | Worst | Worst corner | Source |
 |---|---|---|---|---|---|
-| S21 at 2.44 GHz | at least 10 dB | 14.12 dB | 11.45 dB | ss_bcs_cold | extracted, sp bench |
-| S11 over 2.40 to 2.4835 GHz | at most -8 dB | -13.00 dB | -10.00 dB | ss_hot | extracted, sp bench |
-| Noise figure at 2.44 GHz | at most 3.5 dB | 1.65 dB | 2.29 dB | ss_hot | extracted, noise bench |
-| mu, 0.1 to 20 GHz | at least 1.05 | 1.125 | 1.124 | ss_cold | extracted, stability bench |
-| TFD loop margin, 0.1 to 20 GHz | at least 6 dB | 8.45 dB | 7.36 dB | ff_hot | extracted, loop bench |
-| Transient gain after enable | at least 10 dB | 14.02 dB | 11.37 dB | ss_bcs_cold | extracted, tran bench |
+| S21 at 2.44 GHz | at least 10 dB | 13.85 dB | 11.19 dB | ss_bcs_cold | extracted, sp bench |
+| S11 over 2.40 to 2.4835 GHz | at most -8 dB | -11.82 dB | -9.49 dB | ss_hot | extracted, sp bench |
+| Noise figure at 2.44 GHz | at most 3.5 dB | 1.66 dB | 2.31 dB | ss_hot | extracted, noise bench |
+| mu, 0.1 to 20 GHz | at least 1.05 | 1.107 | 1.091 | ff_cold | extracted, stability bench |
+| TFD loop margin, 0.1 to 20 GHz | at least 6 dB | 8.52 dB | 7.43 dB | ff_hot | extracted, loop bench |
+| Transient gain after enable | at least 10 dB | 13.75 dB | 11.11 dB | ss_bcs_cold | extracted, tran bench |
 | Supply power | at most 50 mW | 42.1 mW | | tt only | extracted, tran bench |
 | Largest DC collector-emitter voltage, 1.98 V and 85 C | at most 1.4 V | | 1.287 V | ss_bcs_cold | extracted, op bench |
-| S21, 20 mismatch samples | at least 10 dB | 13.88 dB least | | tt | extracted, sp bench |
-| S11, 20 mismatch samples | at most -8 dB | -12.54 dB worst | | tt | extracted, sp bench |
-| Noise figure, stretch | at most 2.8 dB | 1.65 dB | | tt only | extracted, noise bench |
-| Input 1 dB compression, stretch | at least -18 dBm | -13.92 dBm | | tt only | schematic with wire loads, compression bench |
-| IIP3 at 2.440/2.441 GHz | at least -8 dBm | -1.74 dBm | -4.92 dBm | ss_hot | model fitted on the schematic with wire loads, model bench |
-| Model S21 against transistors | at most 0.5 dB | 0.08 dB | 0.09 dB | ss_bcs_cold | model against extracted core, model bench |
+| S21, 20 mismatch samples | at least 10 dB | 13.60 dB least | | tt | extracted, sp bench |
+| S11, 20 mismatch samples | at most -8 dB | -11.15 dB worst | | tt | extracted, sp bench |
+| Noise figure, stretch | at most 2.8 dB | 1.66 dB | | tt only | extracted, noise bench |
+| Input 1 dB compression, stretch | at least -18 dBm | -13.57 dBm | | tt only | schematic with wire loads, compression bench |
+| IIP3 at 2.440/2.441 GHz | at least -8 dBm | -1.33 dBm | -4.57 dBm | ss_hot | model fitted on the schematic with wire loads, model bench |
+| Model S21 against transistors | at most 0.5 dB | 0.05 dB | 0.05 dB | tt | model against the extracted blocks, model bench |
 | Collector-emitter voltage with en low, own row | at most 1.4 V | | 0.164 V | ss_cold | extracted, op bench |
-| IIP3 fit window difference, own row | at most 0.2 dB | 0.001 dB | | tt only | schematic with wire loads, compression bench |
+| IIP3 fit window difference, own row | at most 0.2 dB | 0.0002 dB | | tt only | schematic with wire loads, compression bench |
 | Mirror step overshoot, own row | at most 20% | 0.0% | 0.0% | every corner | extracted, mirror_step bench |
+| Stale reduced netlists, own row | 0 | 0 | | tt only | netlists bench |
 
-All figures are in high gain with the gain switch in place. S21 keeps 1.45 dB above its limit at the weakest corner and S11 2.0 dB at ss_hot. Against the last run without the gain switch (`runs/signoff_extracted_before_mode.csv`), S21 fell by 0.31 to 0.38 dB at every corner, the noise figure rose by 0.13 dB at tt (1.52 to 1.65 dB, against 0.5 dB allowed over the 1.54 dB before the routes), and the loop margin fell from 8.80 to 7.36 dB at its weakest corner, because lmatch lowers the impedance that the loop sees near 1.2 GHz. S11 improved at every corner.
+All figures are in high gain with the drawn gain switch in place. S21 keeps 1.19 dB above its limit at the weakest corner and S11 1.49 dB at ss_hot. Against the last run with the gain switch as a schematic with estimated wire loads (`runs/signoff_extracted_before_switch.csv`), S21 fell by 0.22 to 0.30 dB at every corner and S11 rose by 0.51 dB at ss_hot and by up to 1.34 dB at ff_hot. The rise comes from the drawn switch, whose extraction differs from the estimated wire loads it replaced: the top cell's links alone moved S11 by at most 0.15 dB in one sp run each with and without them at tt, ff_cold and ss_hot. mu fell to 1.091 at ff_cold (from 1.125), the noise figure rose by at most 0.02 dB, and the loop margin rose by 0.06 to 0.08 dB at every corner. In low gain s11_low improved by 0.15 to 0.45 dB at every corner and the step fell by 0.28 to 0.38 dB.
 
-The model bench fits the real-number model (`model/lna_model.sv`) at every corner. It measures the input bias network's time constant from a source step (14.2 ns at tt, 11.7 to 16.4 ns over the corners), drives the schematic with the wire loads of `cells/lna_core_wires.spice` at five levels from -36 to -21 dBm, each held for five time constants before its recorded 20 ns, fits a1 and a3 to the fundamental over whole cycles in two windows, and runs the model's two-tone testbench under Icarus. S21 and NF come from the extracted core. The model's IIP3 is -1.74 dBm at tt and -4.92 dBm at ss_hot, the worst corner. Two tones through the wired schematic at -30 dBm a tone give -2.50 dBm at tt and -4.56 dBm at ss_cold (`runs/two_tone.txt`, `make two-tone`), within 0.3 dB of the model there.
+The model bench fits the real-number model (`model/lna_model.sv`) at every corner. It measures the input bias network's time constant from a source step (14.2 ns at tt, 11.7 to 16.4 ns over the corners), drives the schematic with the wire loads of `cells/lna_core_wires.spice` at five levels from -36 to -21 dBm, each held for five time constants before its recorded 20 ns, fits a1 and a3 to the fundamental over whole cycles in two windows, and runs the model's two-tone testbench under Icarus. S21 and NF come from the extracted blocks. The model's IIP3 is -1.33 dBm at tt and -4.57 dBm at ss_hot, the worst corner. Two tones through the wired schematic at -30 dBm a tone give -2.50 dBm at tt and -4.56 dBm at ss_cold (`runs/two_tone.txt`, `make two-tone`), within 0.3 dB of the model there.
 
 The 13-level compression bench stays on the same schematic at tt. Its cubic fit reaches up to the 1 dB point, where the amplifier compresses faster than a cubic, so it gives a lower IIP3 of -4.78 dBm (`iip3_fit_dbm`), and -5.50 dBm at ff_hot_low, the worst of the crossings (`runs/crossings.csv`). The same sweep on the extracted core at tt gives a small-signal gain of 14.47 dB, P1dB -14.27 dBm and an IIP3 fit of -4.64 dBm (`runs/compression_extracted.txt`, `make compression-extracted`).
 
-The drawn core, from `signoff run signoff/lna_core.toml` (`runs/signoff_core.csv`), which ends SIGNOFF OPEN with only the LVS fault below open:
+The drawn cells, each from its own `signoff run` in the same `make signoff` (`runs/signoff_core.csv` for the core). The core's configuration ends SIGNOFF OPEN with only the LVS fault below open, and the switch's and the macro's end SIGNOFF PASS.
 
-| Figure | Value | Source |
-|---|---|---|
-| Area (lvs check) | 142,824 um2 (438 by 326 um) | extracted layout |
-| Wiring capacitance | 2,525 fF | extracted layout |
-| DRC errors (kit deck) | 0 | layout |
-| LVS | match | layout |
-| Largest distance to a contacted substrate tie (own row) | 17.8 um, at most 20 | layout, rules bench |
-| Wide-metal spacing violations (own row) | 0 | layout, rules bench |
-| Emitter windows unlike the row's (own row) | 0 | layout, rules bench |
+| Figure | lna_core | gain_switch | lna_macro | Source |
+|---|---|---|---|---|
+| Area (lvs check) | 142,824 um2 (438 by 326 um) | 57,244 um2 (296 by 196 um) | 255,694 um2 (470 by 544 um) | extracted layout |
+| Wiring capacitance | 2,525 fF | 487 fF | 3,166 fF | extracted layout |
+| DRC errors (kit deck) | 0 | 0 | 0 | layout |
+| LVS | match | match | match, against `cells/lna_macro.spice` | layout |
+| Largest distance to a contacted substrate tie (own row, at most 20 um) | 17.8 um | 3.2 um | 17.8 um | layout, rules bench |
+| Wide-metal spacing violations (own row) | 0 | 0 | 0 | layout, rules bench |
+| Emitter windows unlike the row's (own row) | 0 | no npn | 0 | layout, rules bench |
+| Stale reduced netlists (own row) | 0 | 0 | 0 | netlists bench |
+| Block row | S21 13.04 dB at ss_cold, at least 10 | off-bypass isolation 29.06 dB at ss_cold, at least 25 | gain step 18.37 dB at ss_cold, at least 15 | extracted, the configuration's own sp bench |
+
+The switch's row is the loss from rf_in to rf_out in high gain, with the switch alone between 50 ohm ports and lmatch and lshunt in place. Its limit catches the finger straps that once shorted the off bypass (21.2 dB, `doc/failures.rst`). The macro's row is the gain step of the extracted macro with its links drawn, so that it sees the links' capacitance, which the models configuration's leaves do not (about 12 fF more at rf_in and 42 fF at rf_out).
 
 The wire loads of the schematic-only wrapper are regenerated from the extracted core's capacitance on each net (`make wire-loads`). With them the schematic reads S21 0.10 dB above the extracted core at tt and the same S11 within 0.01 dB (`runs/wire_load_gap.txt`).
 
@@ -88,16 +97,18 @@ Every open item of the specification, with its reason, is listed in `signoff/pen
 
 ### Low-gain mode
 
-The low-gain rows are the project's own, at every corner, from the same signoff run. S21, S11, NF, mu and the operating points are on the extracted core. The two-tone, compression and mode-step transients are command benches on the schematic with estimated wire loads, because on the extracted core they took 5 to 25 minutes a corner. Each prints S21 in both modes on the extracted core beside the wired schematic's (14.12 against 14.21 dB and -5.56 against -5.55 dB at tt), and the same benches run once on the extracted core gave the same figures (`runs/low_gain_transients_extracted.txt`).
+The low-gain rows are the project's own, at every corner, from the same signoff run, all on the extracted blocks. The two-tone, tone-sweep and mode-step transients ran on the schematic with estimated wire loads until the core's netlist was reduced, because on Magic's netlist they took 5 to 25 minutes a corner. They now run on the configured netlists like the other benches, in 72 to 180 s a corner (one `signoff sim` of each at tt and ss_hot), and each log must name the KLU solver. The mode-step transient runs with a 40 ps step, so it gives only settling times and power; the gains come from the sp bench, because a 40 ps step with gear reads the settled high-gain tone 2.7 dB low. The model and compression benches, which stay on the wired schematic, print S21 in both modes on the configured netlist beside the wired schematic's (13.83 against 13.81 dB and -5.54 against -5.53 dB at tt).
 
 | Corner | S21 high / low | Step | S11 high / low | NF high / low | mu high / low | IIP3 high / low | Power high / low | Settling fall / rise |
 |---|---|---|---|---|---|---|---|---|
-| tt | 14.12 / -5.56 dB | 19.68 dB | -13.00 / -12.50 dB | 1.65 / 5.20 dB | 1.125 / 1.097 | -1.74 / 29.40 dBm | 42.1 mW / 63 nW | 270 / 107 ns |
-| ss_cold | 13.03 / -5.38 dB | 18.41 dB | -12.97 / -11.58 dB | 1.44 / 4.33 dB | 1.124 / 1.098 | -4.26 / 26.88 dBm | 31.6 mW / 19 nW | 365 / 123 ns |
-| ss_hot | 13.46 / -6.46 dB | 19.92 dB | -10.00 / -11.31 dB | 2.29 / 6.81 dB | 1.138 / 1.115 | -4.92 / 25.08 dBm | 34.0 mW / 13 nW | 480 / 111 ns |
-| ff_cold | 13.34 / -5.04 dB | 18.38 dB | -12.77 / -13.44 dB | 1.20 / 3.84 dB | 1.125 / 1.090 | 1.55 / 32.72 dBm | 50.7 mW / 81 nW | 156 / 115 ns |
-| ff_hot | 14.69 / -5.84 dB | 20.54 dB | -13.05 / -12.94 dB | 1.80 / 5.97 dB | 1.125 / 1.098 | 0.42 / 30.68 dBm | 55.2 mW / 82 nW | 209 / 115 ns |
-| ss_bcs_cold | 11.45 / -5.90 dB | 17.35 dB | -11.75 / -12.31 dB | 1.55 / 4.72 dB | 1.133 / 1.098 | -1.89 / 26.53 dBm | 33.1 mW / 56 nW | 283 / 102 ns |
+| tt | 13.85 / -5.50 dB | 19.35 dB | -11.82 / -12.80 dB | 1.66 / 5.11 dB | 1.107 / 1.098 | -1.33 / 29.54 dBm | 42.1 mW / 48 nW | 275 / 98 ns |
+| ss_cold | 12.79 / -5.34 dB | 18.13 dB | -11.89 / -11.79 dB | 1.45 / 4.25 dB | 1.112 / 1.100 | -3.85 / 26.89 dBm | 31.6 mW / 17 nW | 369 / 115 ns |
+| ss_hot | 13.24 / -6.41 dB | 19.64 dB | -9.49 / -11.48 dB | 2.31 / 6.71 dB | 1.115 / 1.112 | -4.57 / 25.17 dBm | 34.0 mW / 10 nW | 484 / 94 ns |
+| ff_cold | 13.05 / -4.99 dB | 18.04 dB | -11.57 / -13.59 dB | 1.21 / 3.79 dB | 1.091 / 1.091 | 1.96 / 32.86 dBm | 50.7 mW / 63 nW | 156 / 102 ns |
+| ff_hot | 14.39 / -5.77 dB | 20.16 dB | -11.71 / -13.39 dB | 1.82 / 5.88 dB | 1.101 / 1.099 | 0.83 / 30.87 dBm | 55.2 mW / 99 nW | 209 / 94 ns |
+| ss_bcs_cold | 11.19 / -5.83 dB | 17.02 dB | -10.65 / -12.52 dB | 1.57 / 4.62 dB | 1.107 / 1.099 | -1.51 / 26.60 dBm | 33.1 mW / 42 nW | 283 / 90 ns |
+
+The worst high-gain S11 is -9.49 dB at ss_hot, the worst loop margin 7.43 dB at ff_hot, the worst s11_low -11.48 dB at ss_hot and the worst mu_low 1.091 at ff_cold. Before the switch was drawn (`runs/signoff_extracted_before_switch.csv`) they were -10.00 dB at ss_hot, 7.36 dB at ff_hot, -11.31 dB at ss_hot and 1.090 at ff_cold.
 
 The limits: step at least 15 dB, S11 at most -8 dB, NF at most 8 dB, mu at least 1.05, IIP3 at least +5 dBm and input 1 dB compression at least 0 dBm in low gain, power at most 5 mW at tt, settling at most 1 us. High-gain IIP3 is the model's, low-gain IIP3 the two tones' (2.440 and 2.460 GHz, -10 dBm a tone, over whole 50 ns beat periods). Power is from vcc in the mode-step transient's settled segments. No corner compresses by 1 dB up to +5 dBm in low gain, the sweep's top, so p1db_low reads +5 dBm as a lower bound. With en low the supply current is at most 0.084 uA in either state of gain (ff, 1.98 V, 85 C), and the largest collector-emitter voltage in low gain is 0.164 V. The real-number model takes its low-gain a1 from the low-gain S21, its a3 from the two-tone run and its NF from the low-gain noise run, and its gain lies within 0.001 dB of the low-gain S21.
 
@@ -111,20 +122,20 @@ The topology was chosen by `runs/low_gain_study.csv` (`make low-gain-study`), at
 
 (A) misses the low-gain noise figure and power by a wide margin, and both switched forms cost over 1 dB of high-gain NF, mostly through the kit's lossy bulk network under a wide switch (`doc/failures.rst`). The built form keeps (B)'s bypass but tunes out the core's input instead of switching it out. The permanent shunt inductor lmatch also re-centres the high-gain match; its value trades S11 at ss_hot against the loop margin at ff_hot (`runs/lmatch_sweep.csv`, `make lmatch-sweep`).
 
-The planted fault `tests/faults/shunt_gate_phase.patch` drives the shunt inductor's switch from the inverted enable, so that the inductor is in for high gain and out for low gain, and the s11_low row fails at every corner.
+The planted fault `tests/faults/shunt_gate_phase.patch` is a drawn slip: it hangs the shunt switch's gate resistor on the other phase in `layout/gain_switch.py`, so that lshunt is in for high gain and out for low gain. Its build is `make extracted`. LVS of the switch's configuration catches it, and in the models configuration s11_low reads -3.90 dB at tt against -12.48 dB unfaulted, so that row fails. The planted fault `tests/faults/macro_core_enable.patch` wires the core's enable to the macro's en pin in the top cell in place of en_core, which LVS of the macro's configuration catches.
 
 ### Crossings
 
-Each block's shortest bench, in both modes, and the compression fit ran on the wired schematic with the routes and the gain switch at the crossings of the specification's ranges (`make crossings`, `runs/crossings.csv`), with the project's own rows judged beside the specification's. Before the first gain mend, slow transistors with fast passives at -40 C gave S21 9.75 dB and a transient gain of 9.68 dB (`runs/crossings_before_mend.csv`), so that crossing is kept as the corner ss_bcs_cold. Every row that was measured holds at every crossing. Supply power is a tt-only row, and the 51.1 mW at ff_wcs_hot is recorded beside it. At ss with wcs passives and 1.98 V, the op and op_low benches (run at 85 C) failed on the wired schematic with "timestep too small" in the transient operating point, so vce, vce_disabled, vce_low and idd_off were not measured there. The same conditions on the extracted core (the ss corners at 1.98 V and 85 C) pass in the sign-off run. The loop margin is thinnest at ff with wcs passives, 6.60 dB at 85 C.
+Each block's shortest bench, in both modes, and the compression fit ran on the wired schematic with the routes and the gain switch's generated wire loads at the crossings of the specification's ranges (`make crossings`, `runs/crossings.csv`), with the project's own rows judged beside the specification's. Before the first gain mend, slow transistors with fast passives at -40 C gave S21 9.75 dB and a transient gain of 9.68 dB (`runs/crossings_before_mend.csv`), so that crossing is kept as the corner ss_bcs_cold. Every row holds at every crossing. Supply power is a tt-only row, and the 51.1 mW at ff_wcs_hot is recorded beside it. The op and op_low benches now start their transients from zero charge, which mended their failure to converge at ss with wcs passives, 1.98 V and 85 C (`doc/failures.rst`); there the largest collector-emitter voltage is 1.282 V, 0.164 V with en low, and the supply current with en low 0.0071 uA. S11 is thinnest at ss with bcs passives and 85 C, -9.12 dB, and the loop margin at ff with wcs passives, 6.68 dB at 85 C.
 
 | Crossing | S21 high | Step | S11 high / low | NF high / low | mu high / low | Loop margin | IIP3 low | Settling |
 |---|---|---|---|---|---|---|---|---|
-| ss, 1.98 V, -40 C | 13.70 dB | 18.55 dB | -14.28 / -11.65 dB | 1.40 / 3.83 dB | 1.125 / 1.090 | 7.96 dB | 30.56 dBm | 262 ns |
-| ff, 1.62 V, 85 C | 14.18 dB | 20.56 dB | -11.79 / -12.62 dB | 1.82 / 6.60 dB | 1.125 / 1.104 | 9.08 dB | 27.79 dBm | 279 ns |
-| ss, bcs passives, -40 C | 11.55 dB | 17.44 dB | -11.76 / -12.36 dB | 1.54 / 4.72 dB | 1.133 / 1.098 | 10.31 dB | 26.53 dBm | 283 ns |
-| ss, bcs passives, 85 C | 12.47 dB | 19.49 dB | -10.19 / -11.96 dB | 2.34 / 7.31 dB | 1.145 / 1.110 | 10.47 dB | 24.82 dBm | 373 ns |
-| ff, wcs passives, -40 C | 15.09 dB | 19.61 dB | -15.88 / -12.90 dB | 1.10 / 3.52 dB | 1.113 / 1.086 | 6.63 dB | 32.62 dBm | 205 ns |
-| ff, wcs passives, 85 C | 16.06 dB | 21.33 dB | -13.47 / -12.84 dB | 1.72 / 5.52 dB | 1.113 / 1.098 | 6.60 dB | 30.60 dBm | 270 ns |
+| ss, 1.98 V, -40 C | 13.32 dB | 18.18 dB | -12.51 / -11.85 dB | 1.43 / 3.78 dB | 1.109 / 1.092 | 8.03 dB | 30.58 dBm | 266 ns |
+| ff, 1.62 V, 85 C | 13.75 dB | 20.08 dB | -10.27 / -13.09 dB | 1.87 / 6.52 dB | 1.103 / 1.105 | 9.17 dB | 27.90 dBm | 283 ns |
+| ss, bcs passives, -40 C | 11.17 dB | 17.03 dB | -10.33 / -12.54 dB | 1.58 / 4.65 dB | 1.105 / 1.099 | 10.39 dB | 26.61 dBm | 287 ns |
+| ss, bcs passives, 85 C | 12.09 dB | 19.06 dB | -9.12 / -12.24 dB | 2.39 / 7.22 dB | 1.113 / 1.111 | 10.57 dB | 24.90 dBm | 377 ns |
+| ff, wcs passives, -40 C | 14.67 dB | 19.19 dB | -13.84 / -13.18 dB | 1.12 / 3.50 dB | 1.098 / 1.088 | 6.69 dB | 32.66 dBm | 209 ns |
+| ff, wcs passives, 85 C | 15.64 dB | 20.91 dB | -11.96 / -13.20 dB | 1.75 / 5.47 dB | 1.104 / 1.099 | 6.68 dB | 30.65 dBm | 275 ns |
 
 No crossing compresses by 1 dB in low gain up to +5 dBm.
 
@@ -167,13 +178,13 @@ The transformer (L1 = 0.60 nH, n = 0.785, k = 0.4) and the tank inductor (2.5 nH
 
 | Folder | Contents |
 |---|---|
-| cells/ | hand-written SPICE, one block a file; `gain_switch.spice` is the low-gain mode's switch, `lna_top.spice` holds the top level's instance lines, which `lna.spice` and every testbench include, `lna_core.spice` is the drawn core, and `lna_wired.spice` with `lna_top_wired.spice` the schematic-only top level with the wire loads of `lna_core_wires.spice`; `lna_top_loop.spice` and its wired twin break the fb wire for the loop bench; `lna_core_wires.spice` and `lna_core_routes.spice` are generated |
-| benches/ | ngspice testbenches: op, sp (both modes), noise, stability, loop, mirror_step, tran, their low-gain twins noise_low, stability_low and op_low, and the command benches compression, model and, through `wired_bench.sh`, mode_step, two_tone_low and tone_sweep_low |
+| cells/ | hand-written SPICE, one block a file; `lna_core.spice` and `gain_switch.spice` (on `gain_switch_body.spice`) are the drawn leaves, `lna_macro.spice` the top cell's two instances, `gain_switch_inductors.spice` holds lmatch and lshunt, `lna_top.spice` holds the top level's instance lines, which `lna.spice` and every testbench include, and `lna_wired.spice` with `lna_top_wired.spice` the schematic-only top level with the wire loads of `lna_core_wires.spice` and `gain_switch_wires.spice`; `lna_top_loop.spice` and its wired twin break the fb wire for the loop bench; the wire-load and routes files (`*_wires.spice`, `*_routes.spice`) are generated |
+| benches/ | ngspice testbenches: op, sp (both modes), noise, stability, loop, mirror_step, tran, their low-gain twins noise_low, stability_low and op_low, the low-gain transients mode_step, two_tone_low and tone_sweep_low, the command benches compression and model, and the drawn cells' own switch_sp and macro_sp |
 | measure/ | noise figure, stability factor, loop gain, mirror step, compression, model-fit, two-tone, tone-sweep and mode-settling measurements |
 | model/ | real-number SystemVerilog passband model and its self-checking Icarus testbench |
 | calc/ | design calculator for the transformer-feedback match |
-| layout/ | the core's layout script, its plot, the own rule measurements, the route and the wire-load generators |
-| signoff/ | the two sign-off configurations, the locked limits and the open items |
+| layout/ | the layout scripts of the core, the gain switch and the macro's top cell on their shared drawing module, the plot, the own rule measurements, the extraction's reduction, the route and the wire-load generators |
+| signoff/ | the models configuration, the drawn cells' configurations (core, gain switch, macro), the locked limits and the open items |
 | runs/ | recorded runs and the scripts and commands that made them |
 | doc/ | datasheet with its plots and their script, design review table and design failures |
 | tests/ | pytest tests; own inputs in tests/cases/, planted faults in tests/faults/ |
@@ -184,7 +195,7 @@ The project needs ngspice (45), KLayout (0.30) and Icarus Verilog (12 or 13, wit
 
 ## Commands
 
-Set up a fresh machine and run the main job (package install, tests, the layout and both sign-off runs):
+Set up a fresh machine and run the main job (package install, tests, the layout and the four sign-off runs):
 
     bash .ci/run
 
@@ -192,7 +203,7 @@ Set up a fresh machine and pass the tests:
 
     apt-get update && apt-get install -y --no-install-recommends make iverilog && make deps test
 
-`make check` runs the tests and the model's testbench, draws the core (`make layout`) and runs `signoff run` on `signoff/lna_core.toml` and `signoff/ennead_front.toml`; it is the command that CI runs. `signoff sim signoff/ennead_front.toml sp --corner tt` runs one bench at one corner. `make model-test` runs the model's testbench on a typical parameter file, which must pass, and on one with a3 of the wrong sign, one without a3 and one without the low-gain entries, which must all fail.
+`make check` runs the tests and the model's testbench, draws the three cells and builds their reduced netlists (`make extracted`), and runs `signoff run` on `signoff/ennead_front.toml` beside `signoff/lna_core.toml`, `signoff/gain_switch.toml` and `signoff/lna_macro.toml`; it is the command that CI runs. `signoff sim signoff/ennead_front.toml sp --corner tt` runs one bench at one corner. `make model-test` runs the model's testbench on a typical parameter file, which must pass, and on one with a3 of the wrong sign, one without a3 and one without the low-gain entries, which must all fail.
 
 Recorded runs, too long or too specific for CI, each write their result under runs/ with failures included:
 
@@ -203,10 +214,11 @@ Recorded runs, too long or too specific for CI, each write their result under ru
 | `make lmatch-sweep` | `runs/lmatch_sweep.csv`, high-gain S11, S21 and loop margin against lmatch |
 | `make k-sweep` | `runs/k_sweep.csv`, `runs/k_sweep.png` |
 | `make recentre` | `runs/k_sweep_routes_k04.csv`, L1 and n searched on the worst S11 over the six corners with the routes in place |
-| `make routes` | `cells/lna_core_routes.spice`, from the layout build |
+| `make routes` | `cells/lna_core_routes.spice`, `cells/gain_switch_routes.spice` and `cells/lna_macro_routes.spice`, from the layout build |
+| `make reduction-comparison` | `runs/reduction_comparison.csv`, Magic's netlists against the reduced core at tt and ff_hot, with wall times |
 | `make tran-crossing` | `runs/tran_ss_bcs_hot.txt`, the transient bench on the extracted core at ss with bcs passives and 85 C |
 | `make runs/route_inductance.txt` | the rows of the last sign-off run beside those before the routes |
-| `make wire-loads` | `cells/lna_core_wires.spice`, `runs/wire_load_gap.txt` |
+| `make wire-loads` | `cells/lna_core_wires.spice`, `cells/gain_switch_wires.spice`, `runs/wire_load_gap.txt` |
 | `make compression-extracted` | `runs/compression_extracted.txt` |
 | `make two-tone` | `runs/two_tone.txt`, two tones through the wired schematic at tt and ss_cold |
 | `make curves` | `runs/sparameters_tt.csv`, `runs/noise_figure_tt.csv`, `runs/compression_schematic_tt.txt` |
