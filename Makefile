@@ -23,7 +23,13 @@ signoff: extracted
 	  wait $$drawn || status=1; \
 	  for cell in $(DRAWN); do cat build/signoff_$$cell.log; done; exit $$status
 
-check: test model-test signoff
+# the tests run beside the layout build and the sign-off, which they do not read, and their log
+# follows the sign-off's
+check: model-test
+	mkdir -p build
+	$(MAKE) --no-print-directory test > build/test.log 2>&1 & tests=$$!; \
+	  status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	  wait $$tests || status=1; cat build/test.log; exit $$status
 
 # recorded runs, too long or too specific for ci
 runs: runs/calc_first_cut.txt runs/emitter_impedance.txt runs/signoff_extracted.csv runs/signoff_core.csv
