@@ -203,7 +203,7 @@ Set up a fresh machine and pass the tests:
 
     apt-get update && apt-get install -y --no-install-recommends make iverilog && make deps test
 
-`make check` runs the model's testbench, draws the three cells and builds their reduced netlists (`make extracted`), and runs `signoff run` on `signoff/ennead_front.toml`, which runs beside `signoff/lna_core.toml`, `signoff/gain_switch.toml` and `signoff/lna_macro.toml`; the tests (`make test`, logged in build/test.log and printed at the end) run beside the layout build and the sign-off. It is the command that CI runs, and it fails when any of them fails. `signoff sim signoff/ennead_front.toml sp --corner tt` runs one bench at one corner. `make model-test` runs the model's testbench on a typical parameter file, which must pass, and on one with a3 of the wrong sign, one without a3 and one without the low-gain entries, which must all fail.
+`make check` runs the model's testbench, draws the three cells and builds their reduced netlists (`make extracted`), and runs `signoff run` on `signoff/ennead_front.toml`, which runs beside `signoff/lna_core.toml`, `signoff/gain_switch.toml` and `signoff/lna_macro.toml`; the tests (`make test`, logged in build/test.log and printed at the end) run beside the layout build and the sign-off. It is the command that CI runs, and it fails when any of them fails. A fresh-clone `bash .ci/run` of commit ce40b0f took 19 min 11 s on this machine, with pytest at 288 s beside the sign-off (240 s when the tests ran alone, one run earlier). `signoff sim signoff/ennead_front.toml sp --corner tt` runs one bench at one corner. `make model-test` runs the model's testbench on a typical parameter file, which must pass, and on one with a3 of the wrong sign, one without a3 and one without the low-gain entries, which must all fail.
 
 Recorded runs, too long or too specific for CI, each write their result under runs/ with failures included:
 
