@@ -5,7 +5,8 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from layout.draw import LAYERS, METALS, ROOT, Box, Canvas, save  # noqa: E402
+from layout import lef  # noqa: E402
+from layout.draw import LAYERS, METALS, ROOT, Box, Canvas, save, um  # noqa: E402
 
 # the switch sits below the core, its top edge GAP under the core's bottom edge
 GAP = 20.0
@@ -25,12 +26,32 @@ SUPPLY_WIDTH = 4.0
 SUPPLY_ENTRY = (61.0, 67.0)
 LEFT = -15.0
 
-# ground straps across the gap, over both rings
+# ground straps across the gap, over both rings, which reach RING in from each leaf's edge
 STRAPS = (2.0, 146.0, 290.0)
+RING = 6.0
+
+# en, gain and iref leave on dc lines to the right edge, below the bypass line's corner
+DC_WIDTH = 2.0
+DC_PITCH = 10.0
+PIN_DEPTH = 5.0
+# iref drops on Metal4 beside the switch after a run above the core's ground ring
+IREF_RUN_Y = 8.0
+IREF_DROP_X = 298.0
 
 # pins that the macro takes from each leaf under the same name
-CORE_PINS = ("vcc", "iref", "emit", "fb", "tank", "vsw")
-SWITCH_PINS = ("en", "gain", "shunt_top", "match_foot", "shunt_foot")
+CORE_PINS = ("emit", "fb", "tank", "vsw")
+SWITCH_PINS = ("shunt_top", "match_foot", "shunt_foot")
+
+# direction and use of every pin in the schematic's port order, and the pins that must reach an edge;
+# the inductor pins stay inside, where the inductors are placed over them
+PORTS = {
+    "rf_in": ("INPUT", "ANALOG"), "rf_out": ("OUTPUT", "ANALOG"), "vcc": ("INOUT", "POWER"),
+    "gnd": ("INOUT", "GROUND"), "iref": ("INPUT", "ANALOG"), "en": ("INPUT", "SIGNAL"),
+    "gain": ("INPUT", "SIGNAL"), "emit": ("INOUT", "ANALOG"), "fb": ("OUTPUT", "ANALOG"),
+    "tank": ("INOUT", "ANALOG"), "vsw": ("OUTPUT", "ANALOG"), "shunt_top": ("INOUT", "ANALOG"),
+    "match_foot": ("INOUT", "ANALOG"), "shunt_foot": ("INOUT", "ANALOG"),
+}
+EDGE_PINS = ("rf_in", "rf_out", "vcc", "gnd", "iref", "en", "gain")
 
 
 def read(name):
@@ -132,6 +153,7 @@ def rf_out(canvas, core_pins, switch_pins, core_outline):
     canvas.route("rf_out", Box(along.x1, along.y1, x1, along.y2), "TopMetal2", axis="x", name="bypass")
     canvas.route("rf_out", drop, "TopMetal2", axis="y", name="bypass")
     canvas.label("TopMetal2", Box(rise.x1, pad.y1, rise.x2, pad.y2), "rf_out")
+    return rise.x2
 
 
 # the core's enable from the switch on Metal3, out past the core's left edge and in to its en pin
@@ -163,11 +185,63 @@ def supply(canvas, core_pins, switch_pins):
     canvas.stack("vcc", entry, "Metal4", "TopMetal2")
 
 
+# The ground pin fills the left margin beside the first strap and joins both rings at their
+# corners. Its 32 um of Metal2 along the edge carry 64 mA at the kit's 2 mA/um.
+
 def ground(canvas, core_outline, switch_outline):
     for x in STRAPS:
         for layer in ("Metal1", "Metal2"):
             canvas.rect(layer, x, switch_outline.y2 - 6.0, x + 4.0, core_outline.y1 + 6.0, "gnd")
-    pin(canvas, "gnd", "Metal2", Box(STRAPS[0], -GAP / 2 - 5.0, STRAPS[0] + 4.0, -GAP / 2 + 5.0))
+    pin(canvas, "gnd", "Metal2", Box(LEFT, -GAP - RING, STRAPS[0] + 4.0, RING))
+
+
+# vcc: the core's TopMetal2 band ends at the top edge, so the pin takes the band's whole width there
+
+def supply_pin(canvas, core_source, core_cell, core_pins):
+    metal, box = core_pins["vcc"]
+    bands = [shape.dbbox() for shape in core_cell.shapes(core_source.find_layer(*LAYERS[metal])).each()
+             if shape.is_box() and pya.DBox(box.x1, box.y1, box.x2, box.y2).inside(shape.dbbox())]
+    if not bands:
+        raise RuntimeError(f"lna_core: the vcc pin {box} lies on no drawn {metal} box")
+    band = max(bands, key=lambda found: found.width())
+    pin(canvas, "vcc", metal, Box(band.left, box.y1, band.right, band.top))
+
+
+# en and gain on Metal5 from their Metal4 leads; gain's via sits one pitch lower on its lead, so
+# that en's line passes over the lead clear of it
+
+def controls(canvas, switch_pins, switch_source, switch_cell, switch_y, right):
+    lowest = []
+    for index, net in enumerate(("en", "gain")):
+        metal, lead = switch_pins[net]
+        y2 = lead.y2 - 2.0 - index * DC_PITCH
+        y1 = y2 - DC_WIDTH
+        drawn = pya.Region(switch_cell.begin_shapes_rec(switch_source.find_layer(*LAYERS[metal])))
+        foot = pya.Region(pya.Box(um(lead.x1), um(y1 - switch_y), um(lead.x2), um(y2 - switch_y)))
+        if not (foot - drawn).is_empty():
+            raise RuntimeError(f"gain_switch: the {net} lead does not reach down to {y1}")
+        canvas.stack(net, Box(lead.x1, y1, lead.x2, y2), metal, "Metal5")
+        canvas.rect("Metal5", lead.x1, y1, right, y2, net)
+        pin(canvas, net, "Metal5", Box(right - PIN_DEPTH, y1, right, y2))
+        lowest.append(y1)
+    return min(lowest)
+
+
+# iref: up from the core's Metal2 pin to Metal4, along above the ground ring, down beside the
+# switch and out one pitch below gain
+
+def reference(canvas, core_pins, right, below):
+    metal, box = core_pins["iref"]
+    x1 = box.x1 + 4.0
+    x2 = x1 + DC_WIDTH
+    y2 = below - DC_PITCH + DC_WIDTH
+    y1 = y2 - DC_WIDTH
+    canvas.stack("iref", Box(x1, box.y1, x2, box.y2), metal, "Metal4")
+    canvas.rect("Metal4", x1, IREF_RUN_Y, x2, box.y2, "iref")
+    canvas.rect("Metal4", x1, IREF_RUN_Y, IREF_DROP_X + DC_WIDTH, IREF_RUN_Y + DC_WIDTH, "iref")
+    canvas.rect("Metal4", IREF_DROP_X, y1, IREF_DROP_X + DC_WIDTH, IREF_RUN_Y + DC_WIDTH, "iref")
+    canvas.rect("Metal4", IREF_DROP_X, y1, right, y2, "iref")
+    pin(canvas, "iref", "Metal4", Box(right - PIN_DEPTH, y1, right, y2))
 
 
 def build():
@@ -181,10 +255,13 @@ def build():
     switch_outline = place(canvas, switch_cell, 0.0, switch_y)
 
     rf_in(canvas, core_pins, switch_pins, core_source, core_cell)
-    rf_out(canvas, core_pins, switch_pins, core_outline)
+    right = rf_out(canvas, core_pins, switch_pins, core_outline)
     enable(canvas, core_pins, switch_pins)
     supply(canvas, core_pins, switch_pins)
     ground(canvas, core_outline, switch_outline)
+    supply_pin(canvas, core_source, core_cell, core_pins)
+    below = controls(canvas, switch_pins, switch_source, switch_cell, switch_y, right)
+    reference(canvas, core_pins, right, below)
 
     for pins, names in ((core_pins, CORE_PINS), (switch_pins, SWITCH_PINS)):
         for name in names:
@@ -193,4 +270,40 @@ def build():
     return canvas
 
 
-save(build(), "layout/lna_macro.py")
+def microns(box):
+    return (box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)
+
+
+# the abstract: every metal of the flattened cell, the labelled pins and the outline of the metal
+
+def abstract(canvas):
+    metal = {}
+    for name in METALS:
+        region = pya.Region(canvas.top.begin_shapes_rec(canvas.layer(name))).merged()
+        metal[name] = [microns(polygon.bbox()) for polygon in region.each()]
+    every = [box for boxes in metal.values() for box in boxes]
+    outline = (min(box[0] for box in every), min(box[1] for box in every),
+               max(box[2] for box in every), max(box[3] for box in every))
+
+    labelled = leaf_pins(canvas.layout, canvas.top, 0.0, 0.0)
+    if sorted(labelled) != sorted(PORTS):
+        raise RuntimeError(f"lna_macro: labelled pins {sorted(labelled)} are not the ports {sorted(PORTS)}")
+    for name in EDGE_PINS:
+        _, box = labelled[name]
+        if not (box.x1 == outline[0] or box.y1 == outline[1] or box.x2 == outline[2] or box.y2 == outline[3]):
+            raise RuntimeError(f"lna_macro: pin {name} {box} does not reach an edge of {outline}")
+    pins = []
+    for name, (direction, use) in PORTS.items():
+        metal_name, box = labelled[name]
+        pins.append(lef.Pin(name, direction, use, [(metal_name, (box.x1, box.y1, box.x2, box.y2))]))
+
+    output = os.path.join(ROOT, "build/lef/lna_macro.lef")
+    os.makedirs(os.path.dirname(output), exist_ok=True)
+    lef.write(output, "lna_macro", outline, pins, metal,
+              "generated by layout/lna_macro.py with layout/lef.py from the drawn top cell; remake with make views")
+    print(f"wrote {output}")
+
+
+canvas = build()
+save(canvas, "layout/lna_macro.py")
+abstract(canvas)
