@@ -2,6 +2,9 @@ PYTHON ?= python3
 CONFIG := signoff/ennead_front.toml
 RUNDIR := build/runs
 
+# drawn cells, the two leaves and the macro's top cell, each with its own configuration signoff/CELL.toml
+DRAWN := lna_core gain_switch lna_macro
+
 .PHONY: all check deps test signoff runs crossings compression-extracted wire-loads clean
 
 all: check
@@ -9,7 +12,7 @@ all: check
 deps:
 	$(PYTHON) -m pip install --no-cache-dir -r requirements.txt
 
-test:
+test: touchstone
 	$(PYTHON) -m pytest -q tests
 
 # the models configuration runs beside the drawn cells' own, which run one after another; their
@@ -23,19 +26,24 @@ signoff: extracted
 	  wait $$drawn || status=1; \
 	  for cell in $(DRAWN); do cat build/signoff_$$cell.log; done; exit $$status
 
-# the tests run beside the layout build and the sign-off, which they do not read, and their log
-# follows the sign-off's
-check: model-test
+# the tests run beside the sign-off once the layout is built, because make touchstone simulates
+# the extracted netlists. -o keeps both from building it again, and the tests' log follows the sign-off's.
+check: model-test extracted
 	mkdir -p build
-	$(MAKE) --no-print-directory test > build/test.log 2>&1 & tests=$$!; \
-	  status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory -o extracted test > build/test.log 2>&1 & tests=$$!; \
+	  status=0; $(MAKE) --no-print-directory -o extracted signoff || status=1; \
 	  wait $$tests || status=1; cat build/test.log; exit $$status
 
 # recorded runs, too long or too specific for ci
-runs: runs/calc_first_cut.txt runs/emitter_impedance.txt runs/signoff_extracted.csv runs/signoff_core.csv
+runs: runs/calc_first_cut.txt runs/calc_k_sweep.txt runs/emitter_impedance.txt runs/signoff_extracted.csv runs/signoff_drawn.csv
 
 runs/calc_first_cut.txt: calc/tfd.py
 	{ echo "# $(PYTHON) -m calc.tfd first-cut"; $(PYTHON) -m calc.tfd first-cut; } > $@
+
+# the feedback that the match needs at each k of the recorded sweep, with the first cut's device and bias
+runs/calc_k_sweep.txt: calc/tfd.py
+	{ echo "# $(PYTHON) -m calc.tfd sweep --k 0.3 0.4 0.5 0.6 0.7 0.8 0.9"; \
+	  $(PYTHON) -m calc.tfd sweep --k 0.3 0.4 0.5 0.6 0.7 0.8 0.9; } > $@
 
 # ngspice needs the kit's .spiceinit beside it, so the run is made outside the sources
 runs/emitter_impedance.txt: runs/emitter_impedance.spice cells/*.spice benches/supplies.spice
@@ -64,15 +72,25 @@ compression-extracted: layout
 runs/signoff_extracted.csv: build/signoff/ennead_front/spec/values.csv
 	{ echo "# copied from the last 'signoff run $(CONFIG)', extracted core (netlist 'configured'); the model rows iip3 and model_s21 come from the model fitted on the schematic with estimated wire loads, model_s21 against the extracted core"; cat $<; } > $@
 
-# the drawn core's figures and verdict from the last 'signoff run signoff/lna_core.toml'
-runs/signoff_core.csv: build/signoff/lna_core/report.json
-	$(PYTHON) -c 'import json, sys; report = json.load(open(sys.argv[1])); \
-	  print("# copied from build/signoff/lna_core/report.json of the last signoff run signoff/lna_core.toml, drawn and extracted core"); \
-	  print("figure,value"); print("verdict," + report["verdict"]); \
-	  [print(f"{name},{value:.6g}") for name, value in report["figures"].items()]' $< > $@
+# the drawn cells' figures and verdicts from the last 'signoff run signoff/CELL.toml' of each
+runs/signoff_drawn.csv: runs/drawn_figures.py $(foreach cell,$(DRAWN),build/signoff/$(cell)/report.json)
+	$(PYTHON) runs/drawn_figures.py $(DRAWN) > $@.new && mv $@.new $@
 
 clean:
 	rm -rf build .pytest_cache
+
+# s-parameters of the macro from 0.1 to 20 GHz at every corner in both modes, with the sp bench's
+# s21 at the same corners for the tests. It runs two simulations at a time because ci runs it
+# beside the sign-off, and a missed row of the sp bench fails it as well.
+TOUCHSTONE := build/touchstone
+
+.PHONY: touchstone
+touchstone: extracted
+	rm -rf $(TOUCHSTONE)
+	corners=$$($(PYTHON) -m measure.touchstone corners $(CONFIG)) || exit 1; \
+	  command="signoff sim $(CONFIG) sp touchstone --corner $$corners --samples 0 -j 2 --out $(TOUCHSTONE)/runs"; \
+	  $$command && $(PYTHON) -m measure.touchstone write $(CONFIG) --runs $(TOUCHSTONE)/runs \
+	    --output $(TOUCHSTONE) --command "$$command"
 
 # the match redesigned over k on the wired schematic at tt, three simulations at a time
 .PHONY: k-sweep
@@ -100,11 +118,15 @@ routes: layout
 	cp build/routes/gain_switch_routes.spice cells/gain_switch_routes.spice
 	cp build/routes/lna_macro_routes.spice cells/lna_macro_routes.spice
 
+# the macro's LEF abstract, written by the layout build, kept in lef/ for an integrator
+.PHONY: views
+views: layout
+	mkdir -p lef
+	cp build/lef/lna_macro.lef lef/lna_macro.lef
+
 layout-plot: layout
 	$(PYTHON) layout/plot_layout.py
 
-# drawn cells, the two leaves and the macro's top cell, each with its own configuration signoff/CELL.toml
-DRAWN := lna_core gain_switch lna_macro
 
 # Magic's netlist of each drawn cell with its MOS fingers merged, stamped with the hash of its GDS.
 # signoff extract writes a copy of the project's netlist instead of Magic's while the cell's
@@ -149,10 +171,14 @@ model-test:
 	done
 
 # datasheet figures from the last signoff run, the curves at tt and their plots
-.PHONY: corner-figures curves plots
+.PHONY: corner-figures curves plots tables
 
 corner-figures:
 	$(PYTHON) runs/corner_figures.py
+
+# the datasheet's per-corner tables, doc/tables/*.rst, from the records of one sign-off run
+tables:
+	$(PYTHON) doc/tables.py
 
 curves: layout
 	$(PYTHON) runs/curves.py
