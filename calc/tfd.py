@@ -218,6 +218,30 @@ class LossyMatch:
     def stable(self):
         return self.d_needed < 1.0 and self.loop_gain < 1.0
 
+    # the two parts of D' = 1 - device term + loss term
+    @property
+    def device_term(self):
+        return self.y ** 2 / (self.gm * self.rs)
+
+    @property
+    def loss_term(self):
+        return self.y / ((1.0 - self.k ** 2) * self.q)
+
+    @property
+    def loop_gain_at_match(self):
+        """|LG| of Eq. 8 with the feedback at D', where gm R w0/wT is y once R = Rs."""
+        return math.sqrt((self.d_needed ** 2 + self.y ** 2) / (1.0 + self.y ** 2))
+
+    @property
+    def q_for_unit_feedback(self):
+        """Winding Q at which D' falls to 1, with the device and bias unchanged."""
+        return self.gm * self.rs / ((1.0 - self.k ** 2) * self.y)
+
+    @property
+    def y_for_unit_feedback(self):
+        """Larger root of D' = 1 in y, with gm and Q unchanged; below it D' stays above 1."""
+        return self.gm * self.rs / ((1.0 - self.k ** 2) * self.q)
+
     def input_impedance(self, polarity=1):
         """Zin = rb + Ze + (1 + gm Ze - D) / (j w0 C), Ze the primary's leakage branch and re."""
         if polarity not in (1, -1):
@@ -443,10 +467,16 @@ def _sweep(options):
             f"{match.l2 * 1e9:.3f}",
             f"{match.n:.3f}",
             f"{match.loop_gain:.3f}",
+            f"{match.device_term:.3f}",
+            f"{match.loss_term:.3f}",
             f"{match.d_needed:.3f}",
+            f"{match.loop_gain_at_match:.3f}",
+            f"{match.q_for_unit_feedback:.1f}",
+            f"{match.y_for_unit_feedback:.2f}",
             "met" if match.stable else "violated",
         ])
-    print(_table(("k", "L1 [nH]", "L2 [nH]", "n", "k^2/n", "D'", "limit"), rows))
+    print(_table(("k", "L1 [nH]", "L2 [nH]", "n", "k^2/n", "device", "loss", "D'", "|LG|", "Q at D'=1",
+                  "y at D'=1", "limit"), rows))
 
 
 def _example(options):

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed against the specification by hand calculation before any circuit was drawn. A second reading of the architecture added cases E1 and E2, and the first simulations of the circuit added D1 to D4. The first cut was then run at its corners and at the crossings of the specification's ranges, and the plan for the drawn core and the model was read again, which added V1 to V13. The drawn core was then run again, with route inductance and held-out crossings, which added V14 to V17, and the plan for the low-gain mode was read against it, which added W1 to W6. The routes were then run with a lumped stand-in for the gain switch, which added V18 and V19. The plan for the reduced extraction, the drawn gain switch and the macro's top cell was read against the sign-off flow, which added X1 to X4. Each finding below gives its failing case, its severity, the fix, and the run or test that covers it. Figures come from the schematic with estimated wire loads unless a row says otherwise.
+The architecture was reviewed against the specification by hand calculation before any circuit was drawn. A second reading of the architecture added cases E1 and E2, and the first simulations of the circuit added D1 to D4. The first cut was then run at its corners and at the crossings of the specification's ranges, and the plan for the drawn core and the model was read again, which added V1 to V13. The drawn core was then run again, with route inductance and held-out crossings, which added V14 to V17, and the plan for the low-gain mode was read against it, which added W1 to W6. The routes were then run with a lumped stand-in for the gain switch, which added V18 and V19. The plan for the reduced extraction, the drawn gain switch and the macro's top cell was read against the sign-off flow, which added X1 to X4. The k = 0.9 design of the recorded k sweep was then analysed from the calculator's relations, which added Y1. Each finding below gives its failing case, its severity, the fix, and the run or test that covers it. Figures come from the schematic with estimated wire loads unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -238,3 +238,8 @@ The architecture was reviewed against the specification by hand calculation befo
      - medium
      - ``layout/lna_macro.py`` places both leaves, draws the rf_in link, the bypass line, en_core, vcc and gnd between them and labels the macro's pins, and ``signoff/lna_macro.toml`` runs DRC, LVS against ``cells/lna_macro.spice``, the rules bench and a gain_step row on the extracted macro. The links' inductance goes through ``layout/routes.py`` into ``cells/lna_macro_routes.spice``, which every top level composes.
      - drc, lvs and the gain_step row of ``signoff/lna_macro.toml``; the planted fault ``tests/faults/macro_core_enable.patch`` (core enable on en), caught by LVS.
+   * - Y1
+     - The k = 0.9 design of the recorded k sweep misses S11 (-6.99 dB, and -7.39 dB with Cex free at the cost of S21 at 7.38 dB) after three searches. In D' = 1 - y^2/(gm Rs) + y/((1 - k^2) Q), the real-part match sets L1 near Rs/(wT (1 - k^2)), so the primary's loss R1 = w0 L1/Q and the winding-loss term grow as 1/(1 - k^2). With the first cut's device and bias the loss term is 0.71 at k = 0.7 and 1.90 at k = 0.9 against a device term of 0.56, so D' is 1.15 and 2.34, and the loop gain of Eq. 8, with k^2/n there read as the feedback D' that Rsense and the follower give, is 1.01 and 1.15 at the match (Concept of Transformer-Feedback Degeneration of Low-Noise Amplifiers, Section 3.1). D' passes 1 near k = 0.6. The recorded designs follow this. Their L1 rises with 1/(1 - k^2) as the calculator's does (0.685 to 2.336 nH, within 27% of it at every k), so R1 reaches 3.6 ohm at k = 0.9 against 1.75 ohm at k = 0.7. The best S11 is -13.14 dB at k = 0.6 and worsens by 0.8, 2.7 and 6.1 dB at k = 0.7, 0.8 and 0.9 as the loss term climbs to 0.71, 1.00 and 1.90. The loop margin falls from 12.7 dB to 5.4 dB as k^2/n rises from 0.18 to 0.46, and the k = 0.9 search settles at k^2/n = 0.48 (6.1 dB), where the calculator asks for twice the feedback of the k = 0.7 design. The lossy relations leave out the Miller capacitance (D2) and the follower's phase (D3), so they show the trend and not the recorded figure.
+     - low
+     - No fourth search is made. With the device and bias fixed, D' falls to 1 at k = 0.9 only with a winding Q of 33.9 against the transformer's 10, or with y at 12.2 (Q1's capacitance 3.4 times the first cut's), which divides the matched transconductance gm/(2y) by 3.4 and costs 10.6 dB of S21, below the s21 row. The third search moved that way and lost 4.5 dB of S21 for 0.4 dB of S11. The design stays at k = 0.4, and the k = 0.9 miss stays in ``signoff/pending`` with its best figure.
+     - ``runs/calc_k_sweep.txt`` (``make runs/calc_k_sweep.txt``, the calculator's device and loss terms, D', Eq. 8 and the Q and y at which D' = 1 at each k); ``runs/k_sweep.csv``, ``runs/k_sweep_k09_wide.csv`` and ``runs/k_sweep_k09_cex.csv``; ``tests/test_calc.py`` (the terms at k = 0.9 worked by hand, and D' = 1 at the Q and y it gives).

@@ -197,6 +197,37 @@ def test_losses_above_source():
         tfd.lossy_match(**{**HAND, "rb": 60.0})
 
 
+# parts of D' at k = 0.9 with the hand case's device, by hand:
+# loss term = 3.603 / ((1 - 0.81) * 10) = 1.896, device term 0.5593, D' = 2.337
+# |LG| = sqrt((2.337^2 + 3.603^2) / (1 + 3.603^2)) = sqrt(18.44 / 13.98) = 1.149
+# Q at D' = 1: 23.21 / (0.19 * 3.603) = 33.9; y at D' = 1: 23.21 / (0.19 * 10) = 12.22
+def test_feedback_terms_at_high_coupling():
+    match = tfd.lossy_match(**{**HAND, "k": 0.9})
+    assert match.loss_term == pytest.approx(1.896, rel=2e-3)
+    assert match.device_term == pytest.approx(0.5593, rel=2e-3)
+    assert match.d_needed == pytest.approx(1.0 - match.device_term + match.loss_term, rel=1e-12)
+    assert match.d_needed == pytest.approx(2.337, rel=2e-3)
+    assert match.loop_gain_at_match == pytest.approx(1.149, rel=2e-3)
+    assert match.q_for_unit_feedback == pytest.approx(33.9, rel=3e-3)
+    assert match.y_for_unit_feedback == pytest.approx(12.22, rel=2e-3)
+
+
+def test_feedback_terms_hold_their_definitions(hand):
+    assert hand.loss_term == pytest.approx(0.4289, rel=2e-3)
+    assert hand.loop_gain_at_match < 1.0
+    at_q = tfd.lossy_match(**{**HAND, "q": hand.q_for_unit_feedback})
+    assert at_q.d_needed == pytest.approx(1.0, rel=1e-9)
+    at_y = tfd.lossy_match(**{**HAND, "cap": HAND["cap"] * hand.y_for_unit_feedback / hand.y})
+    assert at_y.d_needed == pytest.approx(1.0, rel=1e-9)
+    assert at_y.loop_gain_at_match == pytest.approx(1.0, rel=1e-9)
+
+
+def test_loss_term_grows_with_coupling():
+    terms = [tfd.lossy_match(**{**HAND, "k": k}).loss_term for k in (0.4, 0.7, 0.9)]
+    assert terms[0] < terms[1] < terms[2]
+    assert terms[2] / terms[1] == pytest.approx((1 - 0.49) / (1 - 0.81), rel=1e-9)
+
+
 # command line
 
 def test_first_cut_command(capsys):
@@ -216,7 +247,9 @@ def test_sweep_command(capsys):
     assert tfd.main(["sweep", "--k", "0.3", "0.4", "0.7"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == 5
+    assert "D'=1" in lines[0]
     assert lines[-1].endswith("violated")
+    assert "1.011" in lines[-1] and "0.706" in lines[-1]
 
 
 @pytest.mark.parametrize("argv, message", [
