@@ -180,6 +180,8 @@ corner-figures:
 tables:
 	$(PYTHON) doc/tables.py
 
+# the s-parameters are read from the tt files of make touchstone, which is not a prerequisite
+# because it runs every corner; runs/curves.py fails a file of another drawing
 curves: layout
 	$(PYTHON) runs/curves.py
 

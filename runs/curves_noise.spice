@@ -1,4 +1,4 @@
-ennead-front noise over 2.3 to 2.6 GHz for the datasheet
+ennead-front noise over 2.3 to 2.6 GHz in high gain for the datasheet
 
 .include $ROOT/cells/lna.spice
 .include $ROOT/benches/supplies.spice

@@ -242,7 +242,7 @@ SWITCH_DECKS = {bench["deck"] for bench in tomllib.loads((ROOT / "signoff" / "ga
 def test_the_sources_are_found():
     for name in ("benches/sp.spice", "benches/loop.spice", "benches/noise_shares.spice", "benches/supplies.spice",
                  "benches/compression.spice", "runs/two_tone.spice", "runs/emitter_impedance.spice",
-                 "runs/curves_sp.spice", "runs/curves_noise.spice"):
+                 "runs/curves_noise.spice", "runs/curves_noise_low.spice"):
         assert name in SOURCES
 
 
