@@ -14,8 +14,11 @@ SOURCE_OHM = 50.0
 
 CYCLES = 12
 LEVEL_TOLERANCE = 1e-6
-SETTLED_DB = 0.05
+DB_TOLERANCE = 1e-6
+SETTLED_DB = 0.02
 DEVIATION_DB = 1.0
+BRACKET_DB = 1.0
+TOP_DBM = 20.0
 MIN_LEVELS = 3
 
 
@@ -77,28 +80,39 @@ def level_gains(path):
     return np.array(pins), np.array(gains)
 
 
-def deviation_point(pins, gains):
+def deviation_point(pins, gains, top_dbm=TOP_DBM):
     """Input level where the gain first moves 1 dB from the lowest level's, interpolated.
 
     Returns the level, whether the gain fell there and whether it rose. A sweep that never
-    moves 1 dB gives its top level with neither.
+    moves 1 dB gives its top level with neither, and must have reached top_dbm.
     """
     change = gains - gains[0]
     for index in range(1, len(pins)):
         if abs(change[index]) >= DEVIATION_DB:
-            before, after = abs(change[index - 1]), abs(change[index])
-            fraction = (DEVIATION_DB - before) / (after - before)
-            point = pins[index - 1] + fraction * (pins[index] - pins[index - 1])
+            spacing = pins[index] - pins[index - 1]
+            if spacing > BRACKET_DB + DB_TOLERANCE:
+                raise MeasureError(f"the gain moved 1 dB between {pins[index - 1]:.2f} and {pins[index]:.2f} dBm, "
+                                   f"levels {spacing:.2f} dB apart, at most {BRACKET_DB:g} dB allowed")
+            target = math.copysign(DEVIATION_DB, change[index])
+            fraction = (target - change[index - 1]) / (change[index] - change[index - 1])
+            point = pins[index - 1] + fraction * spacing
             return float(point), change[index] < 0, change[index] > 0
+    if pins[-1] < top_dbm - DB_TOLERANCE:
+        raise MeasureError(f"the sweep ends at {pins[-1]:.2f} dBm with the gain within 1 dB, "
+                           f"short of {top_dbm:g} dBm")
     return float(pins[-1]), False, False
 
 
-def measure(path):
+def measure(path, top_dbm=TOP_DBM):
     pins, gains = level_gains(path)
-    p1db, compressed, expanded = deviation_point(pins, gains)
+    try:
+        p1db, compressed, expanded = deviation_point(pins, gains, top_dbm)
+    except MeasureError as err:
+        raise MeasureError(f"{path}: {err}") from None
     figures = {
         "gain_small_db": float(gains[0]),
         "gain_top_db": float(gains[-1]),
+        "top_dbm": float(pins[-1]),
         "p1db_dbm": p1db,
         # with compressed = 0 and expanded = 0 the gain held within 1 dB up to the top level,
         # so p1db_dbm is a lower bound, which is enough for a least-value row
@@ -111,15 +125,17 @@ def measure(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Small-signal gain and input 1 dB point of a stepped 2.44 GHz tone, from ngspice wrdata "
-                    "of the quadrature products and the source's peak emf.")
+                    "of the quadrature products and the source's peak emf, held level by level.")
     parser.add_argument("--file", help=f"wrdata of {' '.join(COLUMNS[1:])} (default $SIGNOFF_DIR/{DATA_FILE})")
     parser.add_argument("--klu-log", help="ngspice log of the run, which must name KLU as its solver")
+    parser.add_argument("--top-dbm", type=float, default=TOP_DBM,
+                        help=f"level that a sweep without a 1 dB move must reach (default {TOP_DBM:g})")
     args = parser.parse_args(argv)
 
     def compute():
         if args.klu_log:
             require_klu(args.klu_log)
-        return measure(args.file or signoff_file(DATA_FILE))
+        return measure(args.file or signoff_file(DATA_FILE), args.top_dbm)
 
     return report("tone_sweep", compute)
 
