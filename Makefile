@@ -70,7 +70,7 @@ compression-extracted: layout
 	$(PYTHON) runs/compression_extracted.py
 
 runs/signoff_extracted.csv: build/signoff/ennead_front/spec/values.csv
-	{ echo "# copied from the last 'signoff run $(CONFIG)', extracted core (netlist 'configured'); the model rows iip3 and model_s21 come from the model fitted on the schematic with estimated wire loads, model_s21 against the extracted core"; cat $<; } > $@
+	{ echo "# copied from build/signoff/ennead_front/spec/values.csv of the last 'signoff run $(CONFIG)': the core through its reduced extraction and the gain switch through signoff's extraction (netlist 'configured'); the model rows iip3 and model_s21 come from the model fitted on the schematic with estimated wire loads, model_s21 against the configured netlists"; cat $<; } > $@
 
 # the drawn cells' figures and verdicts from the last 'signoff run signoff/CELL.toml' of each
 runs/signoff_drawn.csv: runs/drawn_figures.py $(foreach cell,$(DRAWN),build/signoff/$(cell)/report.json)
@@ -193,6 +193,11 @@ plots: layout
 two-tone:
 	{ echo "# signoff sim runs/two_tone.toml two_tone --corner tt,ss_cold --schematic: schematic with estimated wire loads (cells/lna_wired.spice)"; \
 	  signoff sim runs/two_tone.toml two_tone --corner tt,ss_cold --schematic --samples 0 -j 2 --out build/two_tone_record; } > runs/two_tone.txt
+
+# the devices' dissipation at the levels around p1db_low, on the configured netlists at every corner
+.PHONY: p1db-devices
+p1db-devices: extracted
+	$(PYTHON) runs/p1db_low_devices.py
 
 # the match re-centred with the routes in place, from the present design, on the worst S11 over
 # the configuration's corners

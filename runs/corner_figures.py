@@ -53,7 +53,7 @@ def expected_runs(config):
     """For each configured bench, its logs and the (label, folder) of each corner that a row runs it at.
 
     Rows with mismatch samples are left out, and so are rows of a bench that the
-    configuration does not define.
+    configuration does not define and benches that no row reads.
     """
     corners = [corner["name"] for corner in config.get("corner", [])]
     benches = {}
@@ -71,10 +71,8 @@ def expected_runs(config):
         for corner in row.get("corners", corners):
             benches[bench][1][corner_label(corner, at)] = folder_name(corner, at)
 
-    unused = [name for name, (_, runs) in benches.items() if not runs]
-    if unused:
-        raise FigureError(f"no row runs bench {', '.join(unused)}, so its corners are unknown")
-    return benches
+    # signoff run leaves out a bench that no row reads, so it has no logs to read
+    return {name: entry for name, entry in benches.items() if entry[1]}
 
 
 def parse_log(path):

@@ -31,6 +31,15 @@ def test_corners_follow_the_rows():
                                 "ss_cold temp=85 vdd=1.98": "ss_cold_temp_85_vdd_1.98"}
 
 
+def test_a_bench_that_no_row_reads_is_left_out():
+    config = {"corner": [{"name": "tt"}, {"name": "ss"}],
+              "bench": [{"name": "sp", "deck": "sp.spice"}, {"name": "touchstone", "deck": "touchstone.spice"}],
+              "spec": [{"name": "s21", "figure": "sp.s21_db", "min": 10}]}
+    benches = corner_figures.expected_runs(config)
+    assert list(benches) == ["sp"]
+    assert benches["sp"][1] == {"tt": "tt", "ss": "ss"}
+
+
 def test_tree_known_answer():
     rows = corner_figures.collect(CASES / "spec", expected())
     assert len(rows) == 13
