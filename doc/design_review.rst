@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed against the specification by hand calculation before any circuit was drawn. A second reading of the architecture added cases E1 and E2, and the first simulations of the circuit added D1 to D4. The first cut was then run at its corners and at the crossings of the specification's ranges, and the plan for the drawn core and the model was read again, which added V1 to V13. The drawn core was then run again, with route inductance and held-out crossings, which added V14 to V17, and the plan for the low-gain mode was read against it, which added W1 to W6. The routes were then run with a lumped stand-in for the gain switch, which added V18 and V19. The plan for the reduced extraction, the drawn gain switch and the macro's top cell was read against the sign-off flow, which added X1 to X4. The k = 0.9 design of the recorded k sweep was then analysed from the calculator's relations, which added Y1. Each finding below gives its failing case, its severity, the fix, and the run or test that covers it. Figures come from the schematic with estimated wire loads unless a row says otherwise.
+The architecture was reviewed against the specification by hand calculation before any circuit was drawn. A second reading of the architecture added cases E1 and E2, and the first simulations of the circuit added D1 to D4. The first cut was then run at its corners and at the crossings of the specification's ranges, and the plan for the drawn core and the model was read again, which added V1 to V13. The drawn core was then run again, with route inductance and held-out crossings, which added V14 to V17, and the plan for the low-gain mode was read against it, which added W1 to W6. The routes were then run with a lumped stand-in for the gain switch, which added V18 and V19. The plan for the reduced extraction, the drawn gain switch and the macro's top cell was read against the sign-off flow, which added X1 to X4. The k = 0.9 design of the recorded k sweep was then analysed from the calculator's relations, which added Y1, and the views that an integrator needs and the weakest corner under mismatch were read against the plan, which added Y2 to Y4. Each finding below gives its failing case, its severity, the fix, and the run or test that covers it. Figures come from the schematic with estimated wire loads unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -196,12 +196,12 @@ The architecture was reviewed against the specification by hand calculation befo
    * - W4
      - Switch channels at DC ground and gates no lower than ground let an off switch conduct from about +1 dBm, and n+ junctions clip near -0.5 V.
      - high
-     - In low gain no switch is off: the bypass and shunt switches are on and the core is off, so no off channel sees the low-gain input. Every switch's channel is DC-blocked by cap_cmim at the RF ports and set through rppd resistors, at ground where the switch is on and at vcc where it is off (high gain, or en low). Up to +5 dBm the low-gain gain moves by at most 0.07 dB, and the output's peaks stay symmetric within 4% on the extracted core.
+     - In low gain no switch is off: the bypass and shunt switches are on and the core is off, so no off channel sees the low-gain input. Every switch's channel is DC-blocked by cap_cmim at the RF ports and set through rppd resistors, at ground where the switch is on and at vcc where it is off (high gain, or en low). Up to +5 dBm the low-gain gain moves by at most 0.07 dB, and the output's peaks stay symmetric within 4% on the extracted core (``runs/low_gain_transients_extracted.txt``). The sweep now runs to the 1 dB point, 11.17 to 15.40 dBm over the corners (Y2).
      - p1db_low row (tone_sweep_low bench) at every corner; ``runs/low_gain_transients_extracted.txt``.
    * - W5
      - A cubic fit of a nearly linear bypass reads noise, and a switch turning on is no cubic.
      - medium
-     - Low-gain linearity is measured on transistors: two tones at 2.440 and 2.460 GHz, -10 dBm a tone, over whole 50 ns beat periods (iip3_low, with the difference between two beat periods as its own row), and a single tone stepped to +5 dBm (p1db_low). The model's low-gain a3 comes from the same kind of two-tone run, with its sign from the IM3 phase.
+     - Low-gain linearity is measured on transistors: two tones at 2.440 and 2.460 GHz, -10 dBm a tone, over whole 50 ns beat periods (iip3_low, with the difference between two beat periods as its own row), and a single tone stepped up to the 1 dB point (p1db_low, Y2). The model's low-gain a3 comes from the same kind of two-tone run, with its sign from the IM3 phase.
      - iip3_low, iip3_low_window and p1db_low rows at every corner; the model bench and its testbench in both modes; ``tests/test_two_tone.py``, ``tests/test_tone_sweep.py``.
    * - W6
      - The core's enable driven from gain alone leaves the core on with en low and gain high.
@@ -243,3 +243,18 @@ The architecture was reviewed against the specification by hand calculation befo
      - low
      - No fourth search is made. With the device and bias fixed, D' falls to 1 at k = 0.9 only with a winding Q of 33.9 against the transformer's 10, or with y at 12.2 (Q1's capacitance 3.4 times the first cut's), which divides the matched transconductance gm/(2y) by 3.4 and costs 10.6 dB of S21, below the s21 row. The third search moved that way and lost 4.5 dB of S21 for 0.4 dB of S11. The design stays at k = 0.4, and the k = 0.9 miss stays in ``signoff/pending`` with its best figure.
      - ``runs/calc_k_sweep.txt`` (``make runs/calc_k_sweep.txt``, the calculator's device and loss terms, D', Eq. 8 and the Q and y at which D' = 1 at each k); ``runs/k_sweep.csv``, ``runs/k_sweep_k09_wide.csv`` and ``runs/k_sweep_k09_cex.csv``; ``tests/test_calc.py`` (the terms at k = 0.9 worked by hand, and D' = 1 at the Q and y it gives).
+   * - Y2
+     - No corner compressed by 1 dB in low gain up to +5 dBm, the top of the sweep, so p1db_low was a bound and named no device. Continued to +20 dBm with 15 ns a level, the levels near the point did not settle, because the DC blocks of the bypass channel and of Q1's base charge for tens of ns once a junction conducts on the peaks.
+     - medium
+     - The tone sweep steps 1 dB at a time from +4 dBm, holds each level until its last two 12-cycle windows agree within 0.01 dB, and stops at the first level 1.05 dB off. p1db_low is 11.17 to 15.40 dBm. The bypass nMOS sets it at every corner but ss_hot, where the off core's Q1 does.
+     - p1db_low row at every corner (limit unchanged, at least 0 dBm); ``runs/p1db_low_devices.csv`` (``make p1db-devices``); ``tests/test_tone_sweep.py``, ``tests/test_p1db_low_devices.py``.
+   * - Y3
+     - Mismatch ran only at tt, while the weakest gain corner is ss_bcs_cold.
+     - medium
+     - Four rows of the project's own run 20 samples of fixed seeds at ss_bcs_cold on the sp bench, with the specification's and the mode's limits: S21 and S11 in high gain, s11_low and gain_step. S21 is 10.94 to 11.40 dB and the step 16.76 to 17.24 dB there.
+     - s21_mismatch_slow, s11_mismatch_slow, s11_low_mismatch and gain_step_mismatch rows in ``signoff/ennead_front.toml``.
+   * - Y4
+     - An integrator had no abstract to place the macro from and no S-parameters to simulate a receiver chain with, and the macro's iref, en and gain pins sat inside its outline.
+     - medium
+     - ``layout/lna_macro.py`` brings iref, en and gain to the right edge on Metal4 and Metal5 and writes the LEF abstract with the seven edge pins and an obstruction over the whole outline on every metal. ``make touchstone`` writes the macro's S-parameters from 0.1 to 20 GHz at every corner in both modes on the configured netlists, and its files name their corner, mode, netlists and command.
+     - lef check of ``signoff/lna_macro.toml`` and the rebuilt entry for ``lef/lna_macro.lef``; ``tests/test_lef.py``; ``tests/test_touchstone.py`` (each file against the sp bench's S21 within 0.01 dB, garbled and missing files refused).

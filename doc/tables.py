@@ -4,12 +4,12 @@ python3 doc/tables.py [--output doc/tables]
 """
 import argparse
 import csv
-import math
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from measure.figures import MeasureError, parse_number  # noqa: E402
 from runs.corner_figures import FigureError, read_config  # noqa: E402
 
 CONFIG = Path("signoff/ennead_front.toml")
@@ -23,8 +23,8 @@ EXTRACTED = "extracted layout"
 WIRED = "schematic with estimated wire loads"
 MODEL = "model, fitted on the schematic with estimated wire loads"
 
-# label, figure, row of the configuration for the limit, digits, source, at 1.98 V and 85 C,
-# scale; a figure printed at tt alone shows a dash elsewhere
+# label, figure, row of the configuration for the limit, digits, source, and optionally whether it is
+# read at 1.98 V and 85 C and a scale from the printed unit; a figure not run at a corner shows a dash
 HIGH_GAIN = [
     ("S21 at 2.44 GHz (dB)", "sp.s21_db", "s21", 2, EXTRACTED),
     ("S11, worst in band (dB)", "sp.s11_db", "s11", 2, EXTRACTED),
@@ -58,7 +58,7 @@ LOW_GAIN = [
     ("Input 1 dB compression (dBm)", "tone_sweep_low.p1db_dbm", "p1db_low", 2, EXTRACTED),
     ("Model S21 against the configured netlist (dB)", "model.s21_low_error_db", "model_s21_low", 3,
      "model against extracted layout"),
-    ("Supply power (mW)", "mode_step.power_low_mw", "power_low", 4, EXTRACTED),
+    ("Supply power (uW)", "mode_step.power_low_mw", "power_low", 3, EXTRACTED, False, 1e3),
     ("Settling after gain falls (ns)", "mode_step.settle_fall_ns", None, 0, EXTRACTED),
     ("Settling after gain rises (ns)", "mode_step.settle_rise_ns", None, 0, EXTRACTED),
     ("Largest collector-emitter voltage, 1.98 V and 85 C (V)", "op_low.vce_low_v", "vce_low", 3, EXTRACTED, True),
@@ -80,12 +80,9 @@ AREAS = [("Core (lna_core)", "lna_core"), ("Gain switch (gain_switch)", "gain_sw
 
 def number(path, text):
     try:
-        value = float(text)
-    except ValueError:
-        raise FigureError(f"{path}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise FigureError(f"{path}: {text!r} is not finite")
-    return value
+        return parse_number(text, f"{path}: {text!r}")
+    except MeasureError as err:
+        raise FigureError(str(err)) from None
 
 
 def data_rows(path, header):
@@ -103,12 +100,26 @@ def data_rows(path, header):
     return rows[1:]
 
 
+class Figures(dict):
+    """Figures by (bench.name, corner); a figure printed more than once at a corner can't be read."""
+
+    def __init__(self, path):
+        super().__init__()
+        self.path = path
+        self.repeated = set()
+
+    def get(self, key, default=None):
+        if key in self.repeated:
+            raise FigureError(f"{self.path}: {key[0]} at {key[1]} is printed more than once")
+        return super().get(key, default)
+
+
 def read_corner_figures(path):
-    figures = {}
+    figures = Figures(path)
     for bench, name, corner, text in (row[:4] for row in data_rows(path, ("bench", "figure", "corner", "value"))):
         key = (f"{bench}.{name}", corner)
         if key in figures:
-            raise FigureError(f"{path}: {bench}.{name} at {corner} twice")
+            figures.repeated.add(key)
         figures[key] = number(path, text)
     return figures
 
@@ -130,15 +141,15 @@ def read_drawn(path):
     return drawn
 
 
-def limit_text(rows, name):
+def limit_text(rows, name, scale=1.0):
     if name is None:
         return "none"
     found = [row for row in rows if row["name"] == name]
     if not found:
         raise FigureError(f"no row {name} in {CONFIG}")
     row = found[0]
-    parts = [f"at least {row['min']:g}"] if "min" in row else []
-    parts += [f"at most {row['max']:g}"] if "max" in row else []
+    parts = [f"at least {row['min'] * scale:g}"] if "min" in row else []
+    parts += [f"at most {row['max'] * scale:g}"] if "max" in row else []
     if not parts:
         raise FigureError(f"row {name} has no limit")
     text = ", ".join(parts)
@@ -167,13 +178,14 @@ def corner_table(entries, figures, corners, rows):
              "   * - Figure", "     - Limit"] + [f"     - {corner}" for corner in corners] + ["     - Source"]
     for entry in entries:
         label, figure, row_name, digits, source = entry[:5]
-        stress = len(entry) > 5 and entry[5]
+        stress, scale = (tuple(entry[5:]) + (False, 1.0)[len(entry) - 5:])[:2]
         values = []
         for corner in corners:
-            values.append(figures.get((figure, f"{corner} {STRESS}" if stress else corner)))
+            value = figures.get((figure, f"{corner} {STRESS}" if stress else corner))
+            values.append(None if value is None else value * scale)
         if all(value is None for value in values):
             raise FigureError(f"{figure} is at no corner of the sign-off run")
-        lines += [f"   * - {label}", f"     - {limit_text(rows, row_name)}"]
+        lines += [f"   * - {label}", f"     - {limit_text(rows, row_name, scale)}"]
         lines += [f"     - {cell(value, digits)}" for value in values]
         lines += [f"     - {source}"]
     return lines
