@@ -54,6 +54,8 @@ def test_corner_table_reads_each_corner_and_the_stress_point():
     assert "     - 13.85\n     - 11.19" in text
     # the stress point, not the corner's own figure, and a dash where it was not run
     assert "     - 1.268\n     - \\-" in text
+    scaled = "\n".join(tables.corner_table([("P", "op.vce_max_v", "vce", 1, "x", True, 1e3)], figures, ["tt"], ROWS))
+    assert "     - at most 1400\n     - 1,268.0" in scaled
     with pytest.raises(FigureError, match="no corner"):
         tables.corner_table([("NF", "noise.nf_db", None, 2, "x")], figures, ["tt"], ROWS)
 
@@ -79,9 +81,12 @@ def test_records_are_read_and_garbled_ones_refused(tmp_path):
     garbled = write(tmp_path / "garbled.csv", "bench,figure,corner,value\nsp,s21_db,tt,high\n")
     with pytest.raises(FigureError, match="not a number"):
         tables.read_corner_figures(garbled)
-    twice = write(tmp_path / "twice.csv", "bench,figure,corner,value\nsp,s21_db,tt,1\nsp,s21_db,tt,2\n")
-    with pytest.raises(FigureError, match="twice"):
-        tables.read_corner_figures(twice)
+    twice = write(tmp_path / "twice.csv", "bench,figure,corner,value\nsp,s21_db,tt,1\nsp,s21_db,tt,2\n"
+                  "sp,s11_db,tt,-11\n")
+    figures = tables.read_corner_figures(twice)
+    assert figures.get(("sp.s11_db", "tt")) == -11
+    with pytest.raises(FigureError, match="more than once"):
+        figures.get(("sp.s21_db", "tt"))
     wrong = write(tmp_path / "wrong.csv", "row,where,value\ns21,tt,1\n")
     with pytest.raises(FigureError, match="header"):
         tables.read_corner_figures(wrong)
