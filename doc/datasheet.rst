@@ -1,9 +1,9 @@
 ennead-front datasheet
 ======================
 
-ennead-front is a low-noise amplifier macro for the 2.4 GHz ISM band (2.40 to 2.4835 GHz) on IHP SG13G2, with a switched low-gain mode (see Low-gain mode). An npn13G2 common-emitter input stage (Q1) with a common-base cascode (Q2) drives a resistively loaded LC tank, and an emitter follower (Q6) buffers the tank into 50 ohm. The input is matched by transformer-feedback degeneration as described in "Concept of Transformer-Feedback Degeneration of Low-Noise Amplifiers" (Tasic, Serdijn and Long), Sections 2.3 and 3.2. The transformer primary (L1) is placed in Q1's emitter, and a feedback emitter follower (Q3), AC-coupled from Q1's collector, drives the secondary (L2). The feedback cancels the input reactance, so the input needs no series base inductor.
+ennead-front is a low-noise amplifier macro for the 2.4 GHz ISM band (2.40 to 2.4835 GHz) on IHP SG13G2, with a static low-gain mode that extends its input range. It is drawn as two leaf blocks under one top cell. The core (lna_core) is the amplifier. An npn13G2 common-emitter input stage (Q1) with a common-base cascode (Q2) drives a resistively loaded LC tank, and an emitter follower (Q6) buffers the tank into 50 ohm. The input is matched by transformer-feedback degeneration as described in "Concept of Transformer-Feedback Degeneration of Low-Noise Amplifiers" (Tasic, Serdijn and Long), Sections 2.3 and 3.2. The transformer primary (L1) is placed in Q1's emitter, and a feedback emitter follower (Q3), AC-coupled from Q1's collector, drives the secondary (L2). The feedback cancels the input reactance, so the input needs no series base inductor. The gain switch (gain_switch) holds the mode logic and a bypass round the core, and the top cell (lna_macro) places both blocks and draws the links between them.
 
-A beta-helper current mirror sets Q1's bias at 24 times iref through an rppd base resistor (Rb). A pMOS header switches the supply of the core (vsw), and the cascode base is held by a decoupled rppd divider. With en low an nMOS pulls Q1's collector to ground, so that no net of the core is left to junction leakage. The transformer (L1 = 0.60 nH, n = 0.785, k = 0.4) and the tank inductor (Ltank = 2.5 nH) are lumped models with Q = 10 at 2.44 GHz, each standing for its winding and its leads to the core's pins, and are connected outside the drawn core. The routes inside the core from the devices to the emit, fb, tank, vsw, rf_in and rf_out pins are simulated as series inductors and resistors computed from the drawn rectangles (see Routes).
+A beta-helper current mirror sets Q1's bias at 24 times iref through an rppd base resistor (Rb). A pMOS header switches the supply of the core (vsw), and the cascode base is held by a decoupled rppd divider. With the core's enable low an nMOS pulls Q1's collector to ground, so that no net of the core is left to junction leakage. The transformer (L1 = 0.60 nH, n = 0.785, k = 0.4), the tank inductor (Ltank = 2.5 nH) and the gain switch's inductors lmatch (12 nH) and lshunt (3.0 nH) are lumped models with Q = 10 at 2.44 GHz, each standing for its winding and its leads, and are connected at the macro's pins outside the drawn blocks. The routes from the devices to the pins and the top cell's links are simulated as series inductors and resistors computed from the drawn rectangles (see Routes).
 
 ::
 
@@ -31,101 +31,113 @@ A beta-helper current mirror sets Q1's bias at 24 times iref through an rppd bas
 
 The tank, Q3, Q6 and the cascode divider are supplied from vsw. Cin, Cout and the feedback capacitors are cap_cmim, and Rshunt (2 kohm) and Rterm (500 ohm) terminate the input and output at low frequency so that the macro stays stable down to 0.1 GHz.
 
+The gain switch sits between the macro's pins and the core. In high gain (gain at vcc) the core amplifies and the bypass is off. In low gain (gain at ground) the core is off and the bypass nMOS carries the signal round it.
+
+::
+
+                  en     gain
+                   |      |
+           +-------+------+---------------------------+
+           | NAND, inverter: en_core = en AND gain     |
+           | inverter, NOR: bypass_on = en AND NOT gain|
+           +-------+---------------+-------------------+
+                   | en_core       | bypass_on (gates through 20 kohm rppd)
+                   |               |
+     rf_in --+-----+-- core -------|-------------------------+-- rf_out
+             |                     |                         |
+             +--Cb--[bypass nMOS 230 um]--Cb-- bypass line --+
+             |
+             +--Cb--+-- lmatch 12 nH --Cb-- gnd      (always in, centres the high-gain match)
+                    |
+                    +-- lshunt 3.0 nH --[shunt nMOS 280 um]-- gnd
+                                     (with lmatch tunes out the core's input with the core off)
+
+No switch sits in the high-gain path, so high gain pays only for the capacitance of the off switches, which lmatch cancels. Every switch channel is DC-blocked by cap_cmim (Cb) and set through rppd resistors, at ground where the switch is on and at vcc where it is off, and every gate is driven through 20 kohm so that its channel capacitance floats. With en low the core is off and every switch is open in both modes.
+
 Pins
 ----
 
+The pins are labelled in the top cell and given in its LEF abstract (see Views). The seven pins that an integrator routes to lie on the macro's edge. The other seven are the lumped inductors' terminals inside the outline, over which the transformer, the tank inductor, lmatch and lshunt are placed. Coordinates are in um in the top cell's frame, whose outline runs from (-15, -216) to (455, 328).
+
 .. list-table::
    :header-rows: 1
-   :widths: 10 10 12 68
+   :widths: 11 9 11 19 50
 
    * - Pin
      - Direction
      - Layer
+     - Position
      - Description
    * - rf_in
      - input
      - TopMetal2
-     - RF input from a 50 ohm source, DC blocked inside the core and the gain switch. The pin sits at the macro's left edge, in the gap between the core and the gain switch.
+     - left edge, (-15, -20) to (-5, 0)
+     - RF input from a 50 ohm source, DC blocked inside the core and the gain switch.
    * - rf_out
      - output
      - TopMetal2
-     - Emitter-follower output into 50 ohm, DC blocked inside the core, joined to the bypass line at the macro's right edge.
+     - right edge, (445, 124) to (455, 136)
+     - Emitter-follower output into 50 ohm, DC blocked inside the core, joined to the bypass line.
    * - vcc
      - supply
      - TopMetal2
-     - Supply, 1.62 to 1.98 V.
+     - top edge, (60, 318) to (345, 328)
+     - Supply, 1.62 to 1.98 V, on the core's supply band.
    * - gnd
-     - supply
+     - ground
      - Metal2
-     - Ground and substrate.
+     - left edge, (-15, -26) to (6, 6)
+     - Ground and substrate, joining both blocks' ground rings.
    * - iref
      - input
-     - Metal2
-     - Reference current of 0.5 mA sunk into the mirror. The pin sits at two VBE of the beta-helper mirror, 1.46 to 1.75 V over the corners, which is above vcc at -40 C (1.75 V at ss_cold with vcc at 1.62 V), so iref must come from a current source on a rail of at least 2.2 V. The testbenches use a 3.3 V rail with 100 kohm beside the source.
+     - Metal4
+     - right edge, (450, -44) to (455, -42)
+     - Reference current of 0.5 mA sunk into the mirror. The pin sits at two VBE of the beta-helper mirror, above vcc at -40 C, so iref must come from a current source on a rail of at least 2.2 V. The testbenches use a 3.3 V rail with 100 kohm beside the source.
    * - en
      - input
-     - Metal4
-     - Static enable, high at vcc, on the gain switch's lead at the gap. Low opens the supply header, sinks iref to ground and opens every switch of the gain switch.
+     - Metal5
+     - right edge, (450, -24) to (455, -22)
+     - Static enable, high at vcc. Low opens the supply header, sinks iref to ground and opens every switch of the gain switch.
    * - gain
      - input
-     - Metal4
-     - Static mode, vcc for high gain and ground for low gain (see Low-gain mode), on the gain switch's lead at the gap.
+     - Metal5
+     - right edge, (450, -34) to (455, -32)
+     - Static mode, vcc for high gain and ground for low gain.
    * - emit
      - analog
      - TopMetal2
-     - Q1's emitter, to the transformer primary (L1 to gnd). The pin sits at the centre of the TopMetal2 strap over Q1's row, inside the core's outline.
+     - inside, over Q1's row
+     - Q1's emitter, to the transformer primary (L1 to gnd).
    * - fb
      - analog
      - TopMetal2
+     - inside, the core's left side
      - Feedback follower output, to the transformer secondary (L2 to gnd).
    * - tank
      - analog
      - TopMetal2
-     - Cascode collector, to the tank inductor. The pin sits at Ctank's edge, beside vsw.
+     - inside, at Ctank's edge
+     - Cascode collector, to the tank inductor.
    * - vsw
      - analog
      - TopMetal2
+     - inside, beside tank
      - Switched supply, the other end of the tank inductor.
-
-Routes
-------
-
-Capacitance-only extraction gives no inductance, so each route that carries RF current from a device or plate to a pin is computed from the drawn rectangles by the straight-bar formula, with the thickness and sheet resistance of each metal from the PDK's process file. A bus fed along its length counts a third of its length, and a strap whose two halves meet at the pin counts as the two halves in parallel. Via resistance is left out. The layout build writes the result into ``cells/lna_core_routes.spice``, which every testbench places between the core's pins and the transformer, the tank inductor and the macro's pins.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 12 48 20 20
-
-   * - Route
-     - Drawn
-     - Inductance (pH)
-     - Resistance (ohm)
-   * - emit
-     - TopMetal2 strap over Q1's row, 184 by 17.8 um, pin at its centre
-     - 5.55
-     - 0.0095
-   * - fb
-     - TopMetal2, 75 by 8 um, pin at its centre
-     - 2.02
-     - 0.0086
-   * - tank
-     - TopMetal2 lead over Ctank's edge, 31.5 by 12 um
-     - 0.58
-     - 0.0024
-   * - vsw
-     - Metal5 tab, 16.9 by 36 um, and a TopMetal2 lead, 36 by 4 um
-     - 4.72
-     - 0.0496
-   * - rf_in
-     - TopMetal2 over Cin's plates, 65 by 20 um
-     - 1.24
-     - 0.0030
-   * - rf_out
-     - Metal5 from Cout's plates, 80 by 6 um
-     - 14.33
-     - 0.391
-
-Before the emit pin moved to the strap's centre, the emit route ran along the row on Metal3 and to the core's edge on TopMetal2, and the tank and vsw routes ran to the right edge. One run of the same generator on that layout, not kept, gave 98, 128 and 76 pH.
+   * - shunt_top
+     - analog
+     - TopMetal2
+     - bottom of the gain switch
+     - Common node of lmatch and lshunt, DC blocked from rf_in.
+   * - match_foot
+     - analog
+     - TopMetal2
+     - bottom of the gain switch
+     - Other end of lmatch, to ground through its DC block.
+   * - shunt_foot
+     - analog
+     - TopMetal2
+     - bottom of the gain switch
+     - Other end of lshunt, to the shunt nMOS.
 
 Operating conditions
 --------------------
@@ -196,368 +208,214 @@ Every figure is judged at the corners below. The five corners of the specificati
 Characteristics
 ---------------
 
-Each figure names its source (model, schematic or extracted layout) and the run that made it. The runs are listed under Records. A dash means that the figure is not run at that corner.
+Every table below comes from one ``make signoff`` run of commit 4c5116f (``signoff run signoff/ennead_front.toml`` beside the drawn cells' configurations, verdict SIGNOFF PASS), recorded in ``runs/signoff_extracted.csv``, ``runs/corner_figures.csv`` and ``runs/signoff_drawn.csv`` and typed into the tables by ``make tables`` (``doc/tables.py``). The configured netlists are the core's reduced extraction and signoff's extraction of the gain switch, capacitance only, with the route inductance of both blocks and of the top cell's links and the lumped inductors. Each row names its source, and a dash means that the figure is not run at that corner. Figures in the text name their run where it is another (see Records).
 
-The tables of this section come from the last signoff run before the gain switch was added (``runs/signoff_extracted_before_mode.csv`` and the corner figures of that run). With the gain switch in place every row is still met: the high-gain S21, S11, NF, mu, IIP3 and power at every corner are those of the table under Low-gain mode, and every row's figure is in ``runs/signoff_extracted_before_switch.csv``. The figures with the gain switch drawn are in ``runs/signoff_extracted.csv`` and in the README. The gain switch moved S21 by -0.31 to -0.38 dB, the noise figure by +0.13 dB at tt, and the loop margin to 7.36 dB at ff_hot, its weakest corner.
+High gain
+~~~~~~~~~
 
-.. list-table::
-   :header-rows: 1
-   :widths: 17 11 7 7 7 7 7 7 16 14
+.. include:: tables/high_gain.rst
 
-   * - Figure
-     - Limit
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-     - ss_bcs_cold
-     - Source
-     - Run
-   * - S21 at 2.44 GHz (dB)
-     - at least 10
-     - 14.49
-     - 13.38
-     - 13.81
-     - 13.69
-     - 15.07
-     - 11.75
-     - extracted layout, sp bench
-     - sign-off run
-   * - S11, worst in band (dB)
-     - at most -8
-     - -11.97
-     - -11.83
-     - -10.02
-     - -10.55
-     - -11.81
-     - -10.30
-     - extracted layout, sp bench
-     - sign-off run
-   * - S22, worst in band (dB)
-     - none
-     - -2.78
-     - -3.27
-     - -3.81
-     - -2.00
-     - -2.33
-     - -3.03
-     - extracted layout, sp bench
-     - sign-off run
-   * - Noise figure at 2.44 GHz (dB)
-     - at most 3.5, stretch 2.8 at tt
-     - 1.52
-     - 1.33
-     - 2.15
-     - 1.09
-     - 1.65
-     - 1.45
-     - extracted layout, noise bench
-     - sign-off run
-   * - mu, least of mu and mu' over 0.1 to 20 GHz
-     - at least 1.05
-     - 1.116
-     - 1.114
-     - 1.128
-     - 1.117
-     - 1.117
-     - 1.126
-     - extracted layout, stability bench
-     - sign-off run
-   * - TFD loop margin over 0.1 to 20 GHz (dB)
-     - at least 6
-     - 10.13
-     - 11.60
-     - 12.26
-     - 8.80
-     - 8.89
-     - 11.85
-     - extracted layout, loop bench
-     - sign-off run
-   * - IIP3 at 2.440/2.441 GHz (dBm)
-     - at least -8
-     - -2.36
-     - -4.82
-     - -5.43
-     - 1.00
-     - -0.21
-     - -2.35
-     - model, fitted on the schematic with estimated wire loads
-     - sign-off run, model bench
-   * - Model S21 against the extracted transistors at 2.44 GHz (dB)
-     - at most 0.5
-     - 0.08
-     - 0.08
-     - 0.08
-     - 0.09
-     - 0.09
-     - 0.09
-     - model against extracted layout
-     - sign-off run, model bench
-   * - Input 1 dB compression (dBm)
-     - at least -18 at tt, stretch
-     - -14.36
-     - \-
-     - \-
-     - \-
-     - \-
-     - \-
-     - schematic with estimated wire loads, compression bench
-     - sign-off run
-   * - IIP3 of the cubic fit to the compression sweep (dBm)
-     - none
-     - -4.78
-     - \-
-     - \-
-     - \-
-     - \-
-     - \-
-     - schematic with estimated wire loads, compression bench
-     - sign-off run
-   * - Transient gain at 2.44 GHz after enable (dB)
-     - at least 10
-     - 14.38
-     - 13.24
-     - 13.64
-     - 13.61
-     - 14.99
-     - 11.67
-     - extracted layout, tran bench
-     - sign-off run
-   * - Supply power, enabled (mW)
-     - at most 50 at tt
-     - 42.1
-     - 31.6
-     - 34.0
-     - 50.7
-     - 55.2
-     - 33.1
-     - extracted layout, tran bench
-     - sign-off run
-   * - Supply current, enabled (mA)
-     - none
-     - 23.4
-     - 19.5
-     - 21.0
-     - 25.6
-     - 27.9
-     - 20.4
-     - extracted layout, tran bench
-     - sign-off run
-   * - Settling after enable (ns)
-     - none
-     - 124
-     - 149
-     - 118
-     - 127
-     - 118
-     - 115
-     - extracted layout, tran bench
-     - sign-off run
-   * - iref pin voltage, enabled (V)
-     - none
-     - 1.60
-     - 1.75
-     - 1.56
-     - 1.70
-     - 1.46
-     - 1.74
-     - extracted layout, tran bench
-     - sign-off run
-   * - Supply current with en low, at 1.98 V and 85 C (nA)
-     - none
-     - 23
-     - 7
-     - 7
-     - 82
-     - 82
-     - 7
-     - extracted layout, op bench
-     - sign-off run
-   * - Largest DC collector-emitter voltage, at 1.98 V and 85 C (V)
-     - at most 1.4
-     - 1.268
-     - 1.282
-     - 1.282
-     - 1.259
-     - 1.259
-     - 1.287
-     - extracted layout, op bench
-     - sign-off run
-   * - Largest collector-emitter voltage with en low, at 1.98 V and 85 C (V)
-     - at most 1.4
-     - 0.148
-     - 0.164
-     - 0.164
-     - 0.135
-     - 0.135
-     - 0.164
-     - extracted layout, op bench
-     - sign-off run
-   * - Mirror step overshoot (%)
-     - at most 20
-     - 0.0
-     - 0.0
-     - 0.0
-     - 0.0
-     - 0.0
-     - 0.0
-     - extracted layout, mirror_step bench
-     - sign-off run
-   * - S21 at 2.44 GHz, least of 20 mismatch samples (dB)
-     - at least 10
-     - 14.14
-     - \-
-     - \-
-     - \-
-     - \-
-     - \-
-     - extracted layout, sp bench
-     - sign-off run
-   * - S11 in band, worst of 20 mismatch samples (dB)
-     - at most -8
-     - -11.50
-     - \-
-     - \-
-     - \-
-     - \-
-     - \-
-     - extracted layout, sp bench
-     - sign-off run
-   * - Difference of the IIP3 fits of the last two windows (dB)
-     - at most 0.2
-     - 0.0011
-     - \-
-     - \-
-     - \-
-     - \-
-     - \-
-     - schematic with estimated wire loads, compression bench
-     - sign-off run
-   * - Core area (um2)
-     - none
-     - 142,824
-     - \-
-     - \-
-     - \-
-     - \-
-     - \-
-     - drawn layout, lvs check
-     - core run
+The specification states supply power at the typical corner only, so the figures at ff_cold and ff_hot are recorded and judged against no limit. Power and supply current count the vcc supply alone, since iref comes from its own rail. Both are averaged over the settled end of a transient in which en rises at 20 ns and a -30 dBm tone at 2.44 GHz is applied through 50 ohm. Settling is the time from the end of the enable edge until the supply current, through a 2 ns low-pass, last crosses 98% of its settled value. The collector-emitter rows are read at 1.98 V and 85 C at every process corner.
 
-The specification states supply power at the typical corner only, so the 50.7 and 55.2 mW at ff_cold and ff_hot are recorded and judged against no limit. Power and supply current count the vcc supply alone, since iref comes from its own rail. Both are averaged over the settled end of a transient in which en rises at 20 ns and a -30 dBm tone at 2.44 GHz is applied through 50 ohm. Settling is the time from the end of the enable edge until the supply current, through a 2 ns low-pass, last crosses 98% of its settled value.
+IIP3 is the model's figure. At each corner the model bench measures the input bias network's time constant from a 10 mV step of the source (11.7 to 16.4 ns, 14.2 ns at tt), drives the schematic with estimated wire loads at -36, -31, -27, -24 and -21 dBm, each held for five time constants before its recorded 20 ns, and fits a1 and a3 of the cubic to the fundamental. The model's two-tone testbench then reads IM3 at 2.439 and 2.442 GHz. The model's gain comes from the fitted a1 and lies within 0.06 dB of the configured netlists' S21. Two tones through the same schematic at -30 dBm a tone give -1.48 dBm at tt and -3.60 dBm at ss_cold (two-tone run), within 0.3 dB of the model. At -25 dBm a tone they give -2.16 and -4.82 dBm, because the amplifier compresses faster than a cubic above about -20 dBm.
 
-IIP3 is the model's figure. At each corner the model bench measures the input bias network's time constant from a 10 mV step of the source (11.7 to 16.4 ns, 14.2 ns at tt), drives the schematic with estimated wire loads at -36, -31, -27, -24 and -21 dBm, each held for five time constants before its recorded 20 ns, and fits a1 and a3 of the cubic to the fundamental. The model's two-tone testbench then reads IM3 at 2.439 and 2.442 GHz. The model's gain comes from the fitted a1 and lies 0.08 to 0.09 dB above S21 of the extracted core. Two tones through the schematic at -30 dBm a tone give -2.50 dBm at tt and -4.56 dBm at ss_cold (``runs/two_tone.txt``), within 0.3 dB of the model. At -25 dBm a tone they give -3.29 and -5.92 dBm, because the amplifier compresses faster than a cubic above about -20 dBm.
-
-The IIP3 of the cubic fit in the table above comes from the 13-level compression sweep, whose fit reaches up to the 1 dB point, and so reads lower than the model's. The same sweep on the extracted core at tt gives P1dB -14.27 dBm and an IIP3 fit of -4.64 dBm (``runs/compression_extracted.txt``).
-
-The core occupies 142,824 um2, a bounding box of 438 by 326 um, without the transformer and the tank inductor.
+The compression sweep runs 13 levels on the same schematic at tt. Its cubic fit reaches up to the 1 dB point, where the amplifier compresses faster than a cubic, so its IIP3 reads lower than the model's.
 
 Low-gain mode
--------------
+~~~~~~~~~~~~~
 
-A static pin, gain, selects the mode: vcc for high gain and ground for low gain. In low gain the core is off, and the gain switch carries the signal from rf_in to rf_out through a 230 um sg13_hv nMOS, whose on-resistance and the dead buffer's Rsink and Rterm behind Cout form the pad. A 3.0 nH shunt inductor, switched in by a 280 um nMOS, and the permanent 12 nH lmatch tune out the core's input, about 1.6 pF with the core off. No switch sits in the high-gain path, and lmatch cancels the off switches' capacitance there. The core's enable is en AND gain and the switches' enable is en AND NOT gain, so with en low everything is off in both modes. Every switch channel is DC-blocked by cap_cmim and set through rppd resistors, at ground where the switch is on and at vcc where it is off, and every gate is driven through 20 kohm. The gain switch is drawn as a leaf block below the core, and its inductors are lumped models with Q = 10 on its TopMetal2 pins (see the README for its layout and sign-off figures).
+A static pin, gain, selects the mode: vcc for high gain and ground for low gain. In low gain the core is off, and the gain switch carries the signal from rf_in to rf_out through the 230 um bypass nMOS, whose on-resistance and the off buffer's Rsink and Rterm behind Cout form the pad. The 3.0 nH lshunt, switched in by the 280 um shunt nMOS, and the permanent 12 nH lmatch tune out the core's input, about 1.6 pF with the core off. The core's enable is en AND gain and the switches' enable is en AND NOT gain.
 
-The figures below come from the signoff run of ``runs/signoff_extracted_before_switch.csv``, the last before the gain switch was drawn; the README gives the figures with the drawn switch. S21, S11, NF, mu and the supply currents are from the extracted core, high-gain IIP3 is the model's, and low-gain IIP3, the compression sweep and the settling come from command benches on the schematic with estimated wire loads, which print S21 in both modes on both netlists (within 0.1 dB at tt). Settling is the time after an edge of gain until the output tone, -30 dBm in, stays within 0.5 dB of its settled amplitude. Power is from vcc in the settled segments of the same transient.
+.. include:: tables/low_gain.rst
+
+Low-gain IIP3 comes from two tones at 2.440 and 2.460 GHz, -10 dBm a tone, over whole 50 ns beat periods. The input 1 dB compression point comes from a single tone at 2.44 GHz stepped 1 dB at a time from +4 dBm, each level held until its last two 12-cycle windows agree within 0.01 dB. The sweep stops at the first level whose gain lies 1.05 dB off the gain at -10 dBm, or at +20 dBm, and the point is interpolated between the two levels around it. Settling is the time after an edge of gain until the output tone, -30 dBm in, stays within 0.5 dB of its settled amplitude, and power is from vcc in the settled segments of the same transient. The real-number model takes its low-gain a1 from the low-gain S21, its a3 from the two-tone run and its NF from the low-gain noise run.
+
+The bypass nMOS sets the low-gain compression at every corner but ss_hot, where Q1 of the off core sets it. At the level past the point the bypass channel's dissipation rises by 4.0 to 7.4% of the available power over its share at -10 dBm, as the channel's resistance rises on the peaks, where its least gate-source voltage falls to 1.43 to 1.60 V (tone_sweep_low bench, last level). At ss_hot the off Q1's base-emitter, base-collector and collector-substrate junctions, driven through Cin, rise by 4.7% against 2.7% for the channel. Q1 is the second absorber at the other corners but ss_bcs_cold, where the shunt channel is, and Q6 and the shunt switch's junctions stay off (``runs/p1db_low_devices.csv``, ``make p1db-devices``, which reruns the bench with the devices' currents saved).
+
+Mismatch
+~~~~~~~~
+
+Mismatch is run with 20 samples of fixed seeds at tt in high gain, as the specification requires, and at ss_bcs_cold, the corner of least gain, in both modes. Every sample must meet the row's limit. The samples at ss_bcs_cold are the project's own rows (s21_mismatch_slow, s11_mismatch_slow, s11_low_mismatch, gain_step_mismatch).
+
+.. include:: tables/mismatch.rst
+
+Layout and area
+~~~~~~~~~~~~~~~
+
+The core (``layout/lna_core.py``) holds every block but the inductors and the gain switch, in 438 by 326 um. The gain switch (``layout/gain_switch.py``, 296 by 196 um) holds the mode logic, the bypass and shunt switches, their DC blocks and their gate resistors, and sits 20 um below the core's lower edge. The top cell (``layout/lna_macro.py``, 470 by 544 um) places both and draws rf_in from the macro's pin through the switch's rf_in into the core's rf_in lead, a 10 um TopMetal2 bypass line from the switch's rf_out along the gap and up the core's right edge to rf_out, the core's enable, vcc, three ground straps, and the iref, en and gain lines out to the right edge. Areas are those of signoff's LVS check of each configuration, and the wiring capacitance is its extraction's.
+
+.. include:: tables/areas.rst
+
+The core's configuration ends SIGNOFF OPEN on its planted reference-length fault alone, which signoff's LVS cannot see because it compares npn13G2 devices by emitter count only. The own row emitter_match catches the same slip, and the item stays in ``signoff/pending`` with a 'tool:' reason.
+
+Views
+-----
+
+Every view is made from the sources by one command. The build products under build/ are not kept in the repository, and the LEF abstract is kept in lef/ beside its generator.
 
 .. list-table::
    :header-rows: 1
+   :widths: 16 34 22 28
 
-   * - Corner
-     - S21 high / low (dB)
-     - Step (dB)
-     - S11 high / low (dB)
-     - NF high / low (dB)
-     - mu high / low
-     - IIP3 high / low (dBm)
-     - Power high / low
-     - Settling fall / rise (ns)
-   * - tt
-     - 14.12 / -5.56
-     - 19.68
-     - -13.00 / -12.50
-     - 1.65 / 5.20
-     - 1.125 / 1.097
-     - -1.74 / 29.40
-     - 42.1 mW / 63 nW
-     - 270 / 107
-   * - ss_cold
-     - 13.03 / -5.38
-     - 18.41
-     - -12.97 / -11.58
-     - 1.44 / 4.33
-     - 1.124 / 1.098
-     - -4.26 / 26.88
-     - 31.6 mW / 19 nW
-     - 365 / 123
-   * - ss_hot
-     - 13.46 / -6.46
-     - 19.92
-     - -10.00 / -11.31
-     - 2.29 / 6.81
-     - 1.138 / 1.115
-     - -4.92 / 25.08
-     - 34.0 mW / 13 nW
-     - 480 / 111
-   * - ff_cold
-     - 13.34 / -5.04
-     - 18.38
-     - -12.77 / -13.44
-     - 1.20 / 3.84
-     - 1.125 / 1.090
-     - 1.55 / 32.72
-     - 50.7 mW / 81 nW
-     - 156 / 115
-   * - ff_hot
-     - 14.69 / -5.84
-     - 20.54
-     - -13.05 / -12.94
-     - 1.80 / 5.97
-     - 1.125 / 1.098
-     - 0.42 / 30.68
-     - 55.2 mW / 82 nW
-     - 209 / 115
-   * - ss_bcs_cold
-     - 11.45 / -5.90
-     - 17.35
-     - -11.75 / -12.31
-     - 1.55 / 4.72
-     - 1.133 / 1.098
-     - -1.89 / 26.53
-     - 33.1 mW / 56 nW
-     - 283 / 102
+   * - View
+     - File
+     - Command
+     - Contents
+   * - GDS
+     - ``build/gds/lna_core.gds``, ``build/gds/gain_switch.gds``, ``build/gds/lna_macro.gds``
+     - ``make layout``
+     - The two leaves and the top cell, drawn by ``layout/lna_core.py``, ``layout/gain_switch.py`` and ``layout/lna_macro.py`` on the PDK's PCells. The inductors are not drawn.
+   * - Extracted netlists
+     - ``build/extracted/CELL.spice``
+     - ``make extracted``
+     - Magic's flat netlist of each drawn cell with its wiring capacitance, from ``signoff extract``.
+   * - Reduced netlists
+     - ``build/reduced/CELL.spice``
+     - ``make extracted``
+     - Magic's netlist with each MOS transistor's fingers merged into the schematic's form, stamped with the sha256 of its GDS. The benches simulate the core's.
+   * - LEF abstract
+     - ``lef/lna_macro.lef`` (built as ``build/lef/lna_macro.lef``)
+     - ``make views``
+     - CLASS BLOCK, 470 by 544 um, the 14 pins on their own metals, and an obstruction over the whole outline on every metal, less each pin and its spacing. Only the seven edge pins can be reached by a router. The leaves have no LEF, because they are never placed apart.
+   * - Touchstone
+     - ``build/touchstone/ennead_front_CORNER_MODE.s2p``, twelve files for the six corners and the modes high and low
+     - ``make touchstone``
+     - S-parameters of the macro from 0.1 to 20 GHz in 20 MHz steps, referred to 50 ohm, on the configured netlists with the lumped inductors and the routes. The comment lines name the corner with its process, supply, temperature and passive corners, the mode, each block's netlist with its GDS hash, the deck and its includes, and the command.
+   * - SPICE
+     - ``cells/lna_macro.spice`` (the drawn top cell), ``cells/lna.spice`` (the macro with its inductors and routes)
+     - hand-written, the routes generated by ``make routes``
+     - The schematic that LVS compares with the top cell, and the subcircuit that an integrator simulates with the PDK's models.
+   * - Model
+     - ``model/lna_model.sv``, with a parameter file for each corner from the model bench
+     - ``signoff run signoff/ennead_front.toml`` (model bench), ``make model-test``
+     - The real-number passband model in both modes, fitted at each corner. Its parameters are written to ``build/signoff/ennead_front/spec/model/CORNER/lna_model.params``.
 
-No corner compresses by 1 dB in low gain up to +5 dBm, the top of the sweep, so the input 1 dB compression point is above +5 dBm. With en low the vcc current is at most 0.084 uA in either state of gain, and in low gain no npn13G2 sees more than 0.164 V collector to emitter (both at 1.98 V and 85 C). The model's low-gain gain lies within 0.001 dB of the low-gain S21.
+Routes
+------
+
+Capacitance-only extraction gives no inductance, so each route that carries RF current from a device or plate to a pin is computed from the drawn rectangles by the straight-bar formula, with the thickness and sheet resistance of each metal from the PDK's process file. A bus fed along its length counts a third of its length, and a strap whose two halves meet at the pin counts as the two halves in parallel. Via resistance is left out. The layout build writes the result into ``cells/lna_core_routes.spice``, which every testbench places between the core's pins and the transformer, the tank inductor and the macro's pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 48 20 20
+
+   * - Route
+     - Drawn
+     - Inductance (pH)
+     - Resistance (ohm)
+   * - emit
+     - TopMetal2 strap over Q1's row, 184 by 17.8 um, pin at its centre
+     - 5.55
+     - 0.0095
+   * - fb
+     - TopMetal2, 75 by 8 um, pin at its centre
+     - 2.02
+     - 0.0086
+   * - tank
+     - TopMetal2 lead over Ctank's edge, 31.5 by 12 um
+     - 0.58
+     - 0.0024
+   * - vsw
+     - Metal5 tab, 16.9 by 36 um, and a TopMetal2 lead, 36 by 4 um
+     - 4.72
+     - 0.0496
+   * - rf_in
+     - TopMetal2 over Cin's plates, 65 by 20 um
+     - 1.24
+     - 0.0030
+   * - rf_out
+     - Metal5 from Cout's plates, 80 by 6 um
+     - 14.33
+     - 0.391
+
+Before the emit pin moved to the strap's centre, the emit route ran along the row on Metal3 and to the core's edge on TopMetal2, and the tank and vsw routes ran to the right edge. One run of the same generator on that layout, not kept, gave 98, 128 and 76 pH.
+
+The gain switch's routes (``cells/gain_switch_routes.spice``) and the top cell's links (``cells/lna_macro_routes.spice``) come from the same generator, each written by its block's layout script.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 46 15 15
+
+   * - Block
+     - Route
+     - Drawn
+     - Inductance (pH)
+     - Resistance (ohm)
+   * - gain_switch
+     - rf_in
+     - TopMetal2, 109 by 20 um fed at an end and 73 by 20 um fed along
+     - 69.4
+     - 0.074
+   * - gain_switch
+     - rf_out
+     - Metal5, 13.4 by 45.6 um, and TopMetal2 leads to the pin
+     - 9.91
+     - 0.037
+   * - gain_switch
+     - shunt_top
+     - Metal5, 12.4 by 16 um
+     - 3.35
+     - 0.068
+   * - gain_switch
+     - match_foot
+     - TopMetal2, 12.3 by 16 um and 37.7 by 16 um
+     - 6.37
+     - 0.017
+   * - gain_switch
+     - shunt_foot
+     - Metal3, 11 by 8 um
+     - 3.76
+     - 0.121
+   * - lna_macro
+     - rf_in
+     - TopMetal2, 55 by 20 um, from the macro's pin to the switch
+     - 24.3
+     - 0.030
+   * - lna_macro
+     - core_in
+     - TopMetal2, 20 by 20 um, up into the core's rf_in lead
+     - 5.75
+     - 0.011
+   * - lna_macro
+     - core_out
+     - Metal5, 10 by 6 um, from the core's rf_out to the pin
+     - 3.68
+     - 0.147
+   * - lna_macro
+     - bypass
+     - TopMetal2, 10 um wide, 129, 231 and 5 um long, from the switch's rf_out to rf_out
+     - 281
+     - 0.40
 
 Curves
 ------
 
-Every curve is at tt. The S-parameters, stability factors and noise figure are from the extracted layout, and the compression sweep is from the schematic with estimated wire loads.
+Every curve is at tt. The S-parameters, stability factors and noise figure are from the configured netlists in both modes, and the compression sweep is from the schematic with estimated wire loads in high gain.
 
 .. figure:: sparameters.png
    :width: 600
 
-   S11, S21, S22 and S12 of the extracted layout at tt from 0.1 to 20 GHz, with the band shaded (curves run, ``runs/sparameters_tt.csv``). The sweep has 87 points a decade, so its S21 at 2.44 GHz is interpolated and reads 14.49 dB, as the sp bench does.
+   S11, S21, S22 and S12 at tt from 0.1 to 20 GHz in high and low gain, with the band shaded (curves run, ``runs/sparameters_tt_high.csv`` and ``runs/sparameters_tt_low.csv``, every third point of the tt Touchstone files). S21 at 2.44 GHz is 13.85 dB in high gain and -5.50 dB in low gain. In low gain S12 lies on S21, because the bypass is passive.
 
 .. figure:: stability.png
    :width: 600
 
-   Stability factors mu and mu' of the extracted layout at tt from 0.1 to 20 GHz against the limit of 1.05 (curves run, ``runs/sparameters_tt.csv``). The least value, 1.116, is mu' at 0.1 GHz.
+   Stability factors mu and mu' at tt from 0.1 to 20 GHz in both modes against the limit of 1.05 (curves run). The least value is mu' in both modes, 1.106 at 20 GHz in high gain and 1.098 at 0.1 GHz in low gain.
 
 .. figure:: noise_figure.png
    :width: 600
 
-   Noise figure of the extracted layout at tt from 2.3 to 2.6 GHz, with the source referred to 290 K, against the limit of 3.5 dB (curves run, ``runs/noise_figure_tt.csv``).
+   Noise figure at tt from 2.3 to 2.6 GHz in both modes, with the source referred to 290 K, against the limits of 3.5 dB in high gain and 8 dB in low gain (curves run, ``runs/noise_figure_tt_high.csv`` and ``runs/noise_figure_tt_low.csv``). At 2.44 GHz it is 1.66 dB in high gain and 5.11 dB in low gain.
 
 .. figure:: compression.png
    :width: 600
 
-   Output power against input power at 2.44 GHz, schematic with estimated wire loads at tt (curves run, ``runs/compression_schematic_tt.txt``). The cubic fit covers the levels below 1 dB compression. The small-signal line is its linear term, the dashed line of slope 3 is its third-order product, and the two meet at the IIP3 of -4.78 dBm. P1dB is -14.36 dBm.
+   Output power against input power at 2.44 GHz in high gain, schematic with estimated wire loads at tt (curves run, ``runs/compression_schematic_tt.txt``). The cubic fit covers the levels below 1 dB compression. The small-signal line is its linear term, the dashed line of slope 3 is its third-order product, and the two meet at the IIP3 of -4.14 dBm. P1dB is -13.57 dBm.
 
 .. figure:: layout.png
    :width: 600
 
-   The drawn core (``build/gds/lna_core.gds``), drawing layers only. The transformer connects at emit, at the centre of Q1's row, and at fb on the left, and the tank inductor at tank and vsw beside Ctank on the right.
+   The macro's top cell (``build/gds/lna_macro.gds``), drawing layers only, with the core above and the gain switch below. The seven edge pins are named outside the outline. The transformer connects at emit and fb, the tank inductor at tank and vsw, and lmatch and lshunt at shunt_top, match_foot and shunt_foot. ``doc/layout_core.png`` shows the core alone.
 
 Records
 -------
@@ -571,32 +429,28 @@ Records
      - Netlist
      - Recorded in
    * - sign-off run
-     - The last whole ``signoff run signoff/ennead_front.toml`` (signoff 1.6c, verdict SIGNOFF PASS)
-     - extracted core, except the compression bench, which sweeps the schematic with estimated wire loads
-     - ``runs/corner_figures.csv`` (``make corner-figures``) and ``runs/signoff_extracted_before_switch.csv``
-   * - core run
-     - The lvs check of ``signoff run signoff/lna_core.toml``, figure lna_core.area_um2
-     - drawn layout
-     - ``runs/signoff_core.csv``
+     - ``make signoff`` of commit 4c5116f: ``signoff run signoff/ennead_front.toml`` (signoff 1.6c, SIGNOFF PASS) beside ``signoff run`` of ``signoff/lna_core.toml``, ``signoff/gain_switch.toml`` and ``signoff/lna_macro.toml``
+     - configured netlists, except the compression and model benches, which sweep the schematic with estimated wire loads
+     - ``runs/signoff_extracted.csv`` (``make runs/signoff_extracted.csv``), ``runs/corner_figures.csv`` (``make corner-figures``), ``runs/signoff_drawn.csv`` (``make runs/signoff_drawn.csv``), and the tables under doc/tables (``make tables``)
    * - curves run
-     - ``make curves``, which runs ``signoff sim`` at tt on its own configuration and decks (``runs/curves_sp.spice``, ``runs/curves_noise.spice``) and ``signoff sim signoff/ennead_front.toml compression --corner tt``
-     - extracted core, and the schematic with estimated wire loads for the compression sweep
-     - ``runs/sparameters_tt.csv``, ``runs/noise_figure_tt.csv``, ``runs/compression_schematic_tt.txt``
-   * - model bench
-     - The bench model of the same sign-off run, at every corner
-     - model, fitted on the schematic with estimated wire loads, against the extracted core
-     - ``runs/corner_figures.csv`` and ``runs/signoff_extracted_before_switch.csv``
+     - ``make curves``: the tt Touchstone files of ``make touchstone``, ``signoff sim`` at tt on a copy of the configuration's cells with ``runs/curves_noise.spice`` and ``runs/curves_noise_low.spice``, and ``signoff sim signoff/ennead_front.toml compression --corner tt``
+     - configured netlists, and the schematic with estimated wire loads for the compression sweep
+     - ``runs/sparameters_tt_high.csv``, ``runs/sparameters_tt_low.csv``, ``runs/noise_figure_tt_high.csv``, ``runs/noise_figure_tt_low.csv``, ``runs/compression_schematic_tt.txt``
+   * - device run
+     - ``make p1db-devices``, the tone_sweep_low bench at every corner rerun with the devices' currents saved
+     - configured netlists
+     - ``runs/p1db_low_devices.csv``
    * - two-tone run
      - ``make two-tone``, two tones at 2.440 and 2.441 GHz at tt and ss_cold
      - schematic with estimated wire loads
      - ``runs/two_tone.txt``
    * - routes
-     - ``make routes``, the layout build's route file
+     - ``make routes``, the layout build's route files
      - drawn layout
-     - ``cells/lna_core_routes.spice``
-   * - route comparison
-     - ``make runs/route_inductance.txt``, the sign-off run beside the last one before the routes
-     - extracted core, and the model for IIP3
-     - ``runs/route_inductance.txt``
+     - ``cells/lna_core_routes.spice``, ``cells/gain_switch_routes.spice``, ``cells/lna_macro_routes.spice``
+   * - Touchstone
+     - ``make touchstone``
+     - configured netlists
+     - ``build/touchstone/`` (not kept; see Views)
 
-The plots are made by ``make plots`` (``doc/plots.py``) from these records and the drawn core.
+The plots are made by ``make plots`` (``doc/plots.py``) from these records and the drawn macro.
