@@ -25,8 +25,8 @@ The architecture was reviewed against the specification by hand calculation befo
    * - R3
      - IIP3 at the first design point misses -8 dBm.
      - high
-     - Q1 at 12.4 mA with Rsense relieving the follower. After the gain re-mend of V14 the model's IIP3 is -2.36 dBm at tt and -5.43 dBm at ss_hot, its worst corner (last sign-off run). The 13-level compression sweep, whose fit reaches the 1 dB point, gives -4.78 dBm at tt and -5.50 dBm at its worst crossing (ff, 1.62 V, 85 C).
-     - model bench at every corner (row iip3); ``runs/two_tone.txt`` (two tones on the schematic, -2.50 dBm at tt and -4.56 dBm at ss_cold at -30 dBm a tone).
+     - Q1 at 12.4 mA with Rsense relieving the follower. With the gain switch drawn the model's IIP3 is -1.33 dBm at tt and -4.57 dBm at ss_hot, its worst corner (sign-off run of 4c5116f). The 13-level compression sweep, whose fit reaches the 1 dB point, gives -4.14 dBm at tt in the same run and -5.50 dBm at its worst crossing (ff, 1.62 V, 85 C, ``runs/crossings.csv``).
+     - model bench at every corner (row iip3); ``runs/two_tone.txt`` (two tones on the schematic, -1.48 dBm at tt and -3.60 dBm at ss_cold at -30 dBm a tone).
    * - R4
      - The mirror's reference exceeds 1.4 V collector-emitter, and iref has no compliance at -40 C.
      - high
