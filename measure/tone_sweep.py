@@ -18,7 +18,7 @@ DB_TOLERANCE = 1e-6
 SETTLED_DB = 0.02
 DEVIATION_DB = 1.0
 BRACKET_DB = 1.0
-TOP_DBM = 20.0
+TOP_DBM = 16.0
 MIN_LEVELS = 3
 
 
@@ -63,21 +63,27 @@ def level_gains(path):
     def amplitude(start, stop):
         return 2 * math.hypot(products["out_i"].over(start, stop), products["out_q"].over(start, stop)) / width
 
-    pins, gains = [], []
+    pins, gains, drifts = [], [], []
     for start, stop, emf in plateaus(time, data["v(envelope)"], path):
         pin = available_dbm(emf)
         late = amplitude(stop - width, stop)
         early = amplitude(stop - 2 * width, stop - width)
         if late <= 0 or early <= 0:
             raise MeasureError(f"{path}: no tone at the output at {pin:.2f} dBm")
-        if abs(20 * math.log10(late / early)) > SETTLED_DB:
-            raise MeasureError(f"{path}: the level at {pin:.2f} dBm is not settled, its last two windows differ by "
-                               f"{abs(20 * math.log10(late / early)):.3g} dB")
         if pins and pin <= pins[-1]:
             raise MeasureError(f"{path}: the level at {pin:.2f} dBm does not rise from {pins[-1]:.2f} dBm")
         pins.append(pin)
         gains.append(20 * math.log10(late / (emf / 2)))
-    return np.array(pins), np.array(gains)
+        drifts.append(abs(20 * math.log10(late / early)))
+    return np.array(pins), np.array(gains), np.array(drifts)
+
+
+def require_settled(pins, drifts, last, path):
+    """Every level up to index last must have its last two windows within SETTLED_DB."""
+    for pin, drift in zip(pins[:last + 1], drifts[:last + 1]):
+        if drift > SETTLED_DB:
+            raise MeasureError(f"{path}: the level at {pin:.2f} dBm is not settled, its last two windows differ by "
+                               f"{drift:.3g} dB")
 
 
 def deviation_point(pins, gains, top_dbm=TOP_DBM):
@@ -104,15 +110,20 @@ def deviation_point(pins, gains, top_dbm=TOP_DBM):
 
 
 def measure(path, top_dbm=TOP_DBM):
-    pins, gains = level_gains(path)
+    pins, gains, drifts = level_gains(path)
     try:
         p1db, compressed, expanded = deviation_point(pins, gains, top_dbm)
     except MeasureError as err:
         raise MeasureError(f"{path}: {err}") from None
+
+    # levels past the first one 1 dB off are not read, so they need not have settled
+    moved = np.flatnonzero(np.abs(gains - gains[0]) >= DEVIATION_DB)
+    top = int(moved[0]) if moved.size else len(pins) - 1
+    require_settled(pins, drifts, top, path)
     figures = {
         "gain_small_db": float(gains[0]),
-        "gain_top_db": float(gains[-1]),
-        "top_dbm": float(pins[-1]),
+        "gain_top_db": float(gains[top]),
+        "top_dbm": float(pins[top]),
         "p1db_dbm": p1db,
         # with compressed = 0 and expanded = 0 the gain held within 1 dB up to the top level,
         # so p1db_dbm is a lower bound, which is enough for a least-value row

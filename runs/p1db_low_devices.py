@@ -289,7 +289,7 @@ def largest(rises):
 def shares(folder, groups):
     """p1db, the bracketing levels and each part's rise over its share at the first level, in % of available power."""
     sweep = folder / tone_sweep.DATA_FILE
-    pins, gains = tone_sweep.level_gains(sweep)
+    pins, gains, _ = tone_sweep.level_gains(sweep)
     p1db, _, _ = tone_sweep.deviation_point(pins, gains)
     below, above = bracket(pins, gains)
     sweep_data = tone_sweep.read_wrdata(sweep)

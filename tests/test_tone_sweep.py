@@ -83,8 +83,13 @@ def run_script(*args, env=None):
 def test_compressive_cubic(cases, name):
     figures = measured(cases, name)
     assert figures["gain_small_db"] == pytest.approx(generator.gain_db(-10), abs=0.005)
-    assert figures["gain_top_db"] == pytest.approx(generator.gain_db(5), abs=0.005)
-    assert figures["p1db_dbm"] == pytest.approx(interpolated_point(-1, generator.A3), abs=0.01)
+    # the top level read is the first one 1 dB off, the one above the point
+    point = interpolated_point(-1, generator.A3)
+    top = generator.LEVELS[next(index for index, level in enumerate(generator.LEVELS) if level > point)]
+    assert figures["top_dbm"] == pytest.approx(top, abs=1e-6)
+    assert figures["gain_top_db"] == pytest.approx(generator.gain_db(top), abs=0.005)
+    assert figures["gain_small_db"] - figures["gain_top_db"] > 1
+    assert figures["p1db_dbm"] == pytest.approx(point, abs=0.01)
     assert figures["p1db_dbm"] == pytest.approx(exact_point(-1, generator.A3), abs=0.1)
     assert figures["compressed"] == 1
     assert figures["expanded"] == 0
@@ -99,11 +104,11 @@ def test_uncompressed_sweep_gives_the_top_level(cases):
     assert figures["gain_small_db"] - figures["gain_top_db"] < 1
 
 
-# the bench's schedule, which ends at the first level 1.05 dB off or at +20 dBm
+# the bench's schedule to +16 dBm
 def test_stopped_sweep_known_answer(cases):
     a3 = stepped.cubic_for(stepped.COMPRESSED_AT)
     levels = stepped.stopped(stepped.SCHEDULE, a3=a3)
-    figures = measured(cases, "tone_sweep_stopped.txt", top_dbm=20)
+    figures = measured(cases, "tone_sweep_stopped.txt", top_dbm=16)
     assert figures["gain_small_db"] == pytest.approx(stepped.gain_db(levels[0], a3=a3), abs=0.005)
     assert figures["gain_small_db"] == pytest.approx(20 * math.log10(stepped.A1), abs=0.05)
     assert figures["top_dbm"] == pytest.approx(levels[-1], abs=1e-6)
@@ -116,7 +121,7 @@ def test_stopped_sweep_known_answer(cases):
 def test_stopped_sweep_reads_every_level(cases):
     a3 = stepped.cubic_for(stepped.COMPRESSED_AT)
     levels = stepped.stopped(stepped.SCHEDULE, a3=a3)
-    pins, gains = tone_sweep.level_gains(str(cases / "tone_sweep_stopped.txt"))
+    pins, gains, _ = tone_sweep.level_gains(str(cases / "tone_sweep_stopped.txt"))
     assert np.allclose(pins, levels, atol=1e-6)
     assert np.allclose(gains, [stepped.gain_db(level, a3=a3) for level in levels], atol=0.005)
 
@@ -124,7 +129,7 @@ def test_stopped_sweep_reads_every_level(cases):
 def test_stopped_expansion_is_not_compression(cases):
     a3 = stepped.cubic_for(stepped.EXPANDED_AT, change_db=1.0)
     levels = stepped.stopped(stepped.SCHEDULE, a3=a3)
-    figures = measured(cases, "tone_sweep_expanding.txt", top_dbm=20)
+    figures = measured(cases, "tone_sweep_expanding.txt", top_dbm=16)
     assert figures["p1db_dbm"] == pytest.approx(stepped_point(levels, 1, a3), abs=0.01)
     assert figures["p1db_dbm"] == pytest.approx(stepped.EXPANDED_AT, abs=0.1)
     assert figures["compressed"] == 0
@@ -133,16 +138,31 @@ def test_stopped_expansion_is_not_compression(cases):
 
 
 def test_sweep_to_the_top_is_a_bound(cases):
-    figures = measured(cases, "tone_sweep_bound.txt", top_dbm=20)
-    assert figures["p1db_dbm"] == pytest.approx(20, abs=1e-6)
-    assert figures["top_dbm"] == pytest.approx(20, abs=1e-6)
+    figures = measured(cases, "tone_sweep_bound.txt", top_dbm=16)
+    assert figures["p1db_dbm"] == pytest.approx(16, abs=1e-6)
+    assert figures["top_dbm"] == pytest.approx(16, abs=1e-6)
     assert figures["compressed"] == 0
     assert figures["expanded"] == 0
     assert 0 < figures["gain_small_db"] - figures["gain_top_db"] < 1
 
 
+# the bench runs the whole schedule, so levels past the first 1 dB off are not read and may not have settled
+def test_levels_past_the_point_need_not_settle(cases):
+    a3 = stepped.cubic_for(stepped.COMPRESSED_AT)
+    levels = stepped.stopped(stepped.SCHEDULE, stop_db=1.0, a3=a3)
+    figures = measured(cases, "tone_sweep_full_unsettled_past.txt", top_dbm=16)
+    assert figures["p1db_dbm"] == pytest.approx(stepped_point(levels, -1, a3), abs=0.01)
+    assert figures["top_dbm"] == pytest.approx(levels[-1], abs=1e-6)
+    assert figures["compressed"] == 1
+
+
+def test_an_unsettled_level_at_the_point_fails(cases):
+    with pytest.raises(MeasureError, match="not settled"):
+        tone_sweep.measure(str(cases / "tone_sweep_full_unsettled_at.txt"))
+
+
 def test_a_level_that_sags_within_the_tolerance_is_read(cases):
-    figures = measured(cases, "tone_sweep_settled.txt", top_dbm=20)
+    figures = measured(cases, "tone_sweep_settled.txt", top_dbm=16)
     assert figures["compressed"] == 1
     assert figures["p1db_dbm"] == pytest.approx(stepped.COMPRESSED_AT, abs=0.3)
 
@@ -171,7 +191,7 @@ def test_expansion_ends_the_search(cases):
 
 
 def test_levels_are_read_from_the_envelope(cases):
-    pins, gains = tone_sweep.level_gains(str(cases / "sweep_cubic.txt"))
+    pins, gains, _ = tone_sweep.level_gains(str(cases / "sweep_cubic.txt"))
     assert np.allclose(pins, generator.LEVELS, atol=1e-6)
     assert len(gains) == 16
 
@@ -185,13 +205,13 @@ def test_script_prints_the_figures(cases):
 def test_script_reads_the_signoff_folder(cases, tmp_path):
     (tmp_path / tone_sweep.DATA_FILE).write_text((cases / "tone_sweep_bound.txt").read_text())
     result = run_script(env={"SIGNOFF_DIR": str(tmp_path)})
-    assert script_run.read_figures(result, FIGURES)["p1db_dbm"] == 20
+    assert script_run.read_figures(result, FIGURES)["p1db_dbm"] == 16
 
 
 def test_script_takes_the_top_level(cases):
     result = run_script("--file", str(cases / "sweep_linear.txt"), "--top-dbm", "5")
     assert script_run.read_figures(result, FIGURES)["p1db_dbm"] == 5
-    script_run.assert_fails(run_script("--file", str(cases / "sweep_linear.txt")), "short of 20 dBm")
+    script_run.assert_fails(run_script("--file", str(cases / "sweep_linear.txt")), "short of 16 dBm")
 
 
 def test_script_reads_only_a_log_that_names_klu_alone(cases, tmp_path):
@@ -213,13 +233,13 @@ def test_undecided_runs_fail(cases, name, text):
 
 
 @pytest.mark.parametrize("name, text", [
-    ("tone_sweep_short.txt", "ends at 12.00 dBm with the gain within 1 dB, short of 20 dBm"),
+    ("tone_sweep_short.txt", "ends at 12.00 dBm with the gain within 1 dB, short of 16 dBm"),
     ("tone_sweep_coarse.txt", "and 5.00 dBm, levels 5.00 dB apart, at most 1 dB allowed"),
     ("tone_sweep_sagging.txt", "is not settled"),
 ])
 def test_undecided_stepped_runs_fail(cases, name, text):
     with pytest.raises(MeasureError, match=text):
-        measured(cases, name, top_dbm=20)
+        measured(cases, name, top_dbm=16)
     script_run.assert_fails(run_script("--file", str(cases / name)), text)
 
 
@@ -246,7 +266,7 @@ def test_garbled_line_fails(cases, tmp_path, old, new, text):
 
 
 @pytest.mark.parametrize("edit, text", [
-    (lambda lines: lines[:-1000], "ends at 19.00 dBm with the gain within 1 dB, short of 20 dBm"),
+    (lambda lines: lines[:-1000], "ends at 15.00 dBm with the gain within 1 dB, short of 16 dBm"),
     (lambda lines: lines[:5000] + [lines[5000].replace("e-", "e+-", 1)] + lines[5001:], "is not a number"),
 ])
 def test_cut_or_garbled_stepped_sweep_fails(cases, tmp_path, edit, text):

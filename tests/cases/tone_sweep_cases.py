@@ -12,8 +12,8 @@ STEP = 20e-12
 SOURCE_OHM = 50.0
 WINDOW = 12 / FREQUENCY
 
-# the bench's schedule: coarse below 0 dBm, then 1 dB steps to +20 dBm
-SCHEDULE = [-10, -5] + list(range(0, 21))
+# the bench's schedule: -10 and 0 dBm, then 1 dB steps from +4 to +16 dBm
+SCHEDULE = [-10, 0] + list(range(4, 17))
 A1 = 0.5
 
 
@@ -48,8 +48,12 @@ def holds(levels, extra_from=8.0):
 
 def table(levels, hold=None, a1=A1, a3=0.0, sag=0.0,
           header=" time              out_i             out_q             v(envelope)"):
-    """wrdata of the quadrature products, the envelope stepping between two samples as alter makes it."""
+    """wrdata of the quadrature products, the envelope stepping between two samples.
+
+    sag is one fraction for every level or a list with one a level.
+    """
     hold = holds(levels) if hold is None else hold
+    sag = np.broadcast_to(np.asarray(sag, dtype=float), (len(levels),))
     edges = np.concatenate([[0.0], np.cumsum(hold)])
     time = np.arange(0, edges[-1] + STEP / 2, STEP)
     level = np.clip(np.searchsorted(edges, time, side="right") - 1, 0, len(levels) - 1)
@@ -57,7 +61,7 @@ def table(levels, hold=None, a1=A1, a3=0.0, sag=0.0,
 
     # a level's gain can sag by a fraction a window, as a dc block charging would make it
     since = time - edges[level]
-    x = envelope / 2 * np.sin(2 * np.pi * FREQUENCY * time) * (1 - sag * since / WINDOW)
+    x = envelope / 2 * np.sin(2 * np.pi * FREQUENCY * time) * (1 - sag[level] * since / WINDOW)
     output = a1 * x + a3 * x ** 3
     phase = 2 * np.pi * FREQUENCY * time + 0.7
 
@@ -84,7 +88,15 @@ def cases():
         "tone_sweep_coarse.txt": table([-10, -5, 0, 5, 10], a3=cubic_for(3.0)),
         "tone_sweep_sagging.txt": table(stopped(SCHEDULE, a3=compressive), a3=compressive, sag=0.0035),
         "tone_sweep_settled.txt": table(stopped(SCHEDULE, a3=compressive), a3=compressive, sag=0.0012),
+        "tone_sweep_full_unsettled_past.txt": table(SCHEDULE, a3=compressive, sag=past_bracket(compressive, 0.0035)),
+        "tone_sweep_full_unsettled_at.txt": table(SCHEDULE, a3=compressive, sag=past_bracket(compressive, 0.0035, 0)),
     }
+
+
+def past_bracket(a3, sag, after=1):
+    """A sag on the levels from the one after the first 1 dB off (after=1), or from that level (after=0)."""
+    bracket = len(stopped(SCHEDULE, stop_db=1.0, a3=a3)) - 1
+    return [sag if index >= bracket + after else 0.0 for index in range(len(SCHEDULE))]
 
 
 def main():
