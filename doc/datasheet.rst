@@ -208,7 +208,7 @@ Every figure is judged at the corners below. The five corners of the specificati
 Characteristics
 ---------------
 
-Every table below comes from one ``make signoff`` run of commit 4c5116f (``signoff run signoff/ennead_front.toml`` beside the drawn cells' configurations, verdict SIGNOFF PASS), recorded in ``runs/signoff_extracted.csv``, ``runs/corner_figures.csv`` and ``runs/signoff_drawn.csv`` and typed into the tables by ``make tables`` (``doc/tables.py``). The configured netlists are the core's reduced extraction and signoff's extraction of the gain switch, capacitance only, with the route inductance of both blocks and of the top cell's links and the lumped inductors. Each row names its source, and a dash means that the figure is not run at that corner. Figures in the text name their run where it is another (see Records).
+Every table below comes from the sign-off of one fresh-clone ``bash .ci/run`` of commit a5195f4 (``make check``, ``signoff run signoff/ennead_front.toml`` beside the drawn cells' configurations, verdict SIGNOFF PASS), recorded in ``runs/signoff_extracted.csv``, ``runs/corner_figures.csv`` and ``runs/signoff_drawn.csv`` and typed into the tables by ``make tables`` (``doc/tables.py``). The configured netlists are the core's reduced extraction and signoff's extraction of the gain switch, capacitance only, with the route inductance of both blocks and of the top cell's links and the lumped inductors. Each row names its source, and a dash means that the figure is not run at that corner. Figures in the text name their run where it is another (see Records).
 
 High gain
 ~~~~~~~~~
@@ -228,9 +228,9 @@ A static pin, gain, selects the mode: vcc for high gain and ground for low gain.
 
 .. include:: tables/low_gain.rst
 
-Low-gain IIP3 comes from two tones at 2.440 and 2.460 GHz, -10 dBm a tone, over whole 50 ns beat periods. The input 1 dB compression point comes from a single tone at 2.44 GHz stepped 1 dB at a time from +4 dBm, each level held until its last two 12-cycle windows agree within 0.01 dB. The sweep stops at the first level whose gain lies 1.05 dB off the gain at -10 dBm, or at +20 dBm, and the point is interpolated between the two levels around it. Settling is the time after an edge of gain until the output tone, -30 dBm in, stays within 0.5 dB of its settled amplitude, and power is from vcc in the settled segments of the same transient. The real-number model takes its low-gain a1 from the low-gain S21, its a3 from the two-tone run and its NF from the low-gain noise run.
+Low-gain IIP3 comes from two tones at 2.440 and 2.460 GHz, -10 dBm a tone, over whole 50 ns beat periods. The input 1 dB compression point comes from a single tone at 2.44 GHz stepped through -10, 0 and +4 to +16 dBm in 1 dB steps in one transient, each level up to +9 dBm held 15 ns and each above it 60 ns. The point is interpolated between the two levels around the first 1 dB change of gain from the gain at -10 dBm, and every level up to that one must agree within 0.02 dB over its last two 12-cycle windows. The bench runs at reltol 1e-3 (see ``doc/failures.rst``). Settling is the time after an edge of gain until the output tone, -30 dBm in, stays within 0.5 dB of its settled amplitude, and power is from vcc in the settled segments of the same transient. The real-number model takes its low-gain a1 from the low-gain S21, its a3 from the two-tone run and its NF from the low-gain noise run.
 
-The bypass nMOS sets the low-gain compression at every corner but ss_hot, where Q1 of the off core sets it. At the level past the point the bypass channel's dissipation rises by 4.0 to 7.4% of the available power over its share at -10 dBm, as the channel's resistance rises on the peaks, where its least gate-source voltage falls to 1.43 to 1.60 V (tone_sweep_low bench, last level). At ss_hot the off Q1's base-emitter, base-collector and collector-substrate junctions, driven through Cin, rise by 4.7% against 2.7% for the channel. Q1 is the second absorber at the other corners but ss_bcs_cold, where the shunt channel is, and Q6 and the shunt switch's junctions stay off (``runs/p1db_low_devices.csv``, ``make p1db-devices``, which reruns the bench with the devices' currents saved).
+The bypass nMOS sets the low-gain compression at every corner but ss_hot, where Q1 of the off core sets it. At the level past the point the bypass channel's dissipation rises by 4.4 to 8.5% of the available power over its share at -10 dBm, as the channel's resistance rises on the peaks, where its least gate-source voltage falls to 1.44 to 1.58 V (tone_sweep_low bench, that level). At ss_hot the off Q1's base-emitter, base-collector and collector-substrate junctions, driven through Cin, rise by 4.6% against 2.7% for the channel. Q1 is the second absorber at tt, ff_cold and ff_hot, and the shunt channel at ss_cold and ss_bcs_cold, and Q6 and the shunt switch's junctions stay off (``runs/p1db_low_devices.csv``, ``make p1db-devices``, which reruns the bench with the devices' currents saved).
 
 Mismatch
 ~~~~~~~~
@@ -429,7 +429,7 @@ Records
      - Netlist
      - Recorded in
    * - sign-off run
-     - ``make signoff`` of commit 4c5116f: ``signoff run signoff/ennead_front.toml`` (signoff 1.6c, SIGNOFF PASS) beside ``signoff run`` of ``signoff/lna_core.toml``, ``signoff/gain_switch.toml`` and ``signoff/lna_macro.toml``
+     - the sign-off of ``bash .ci/run`` in a fresh clone of commit a5195f4: ``signoff run signoff/ennead_front.toml`` (signoff 1.6c, SIGNOFF PASS) beside ``signoff run`` of ``signoff/lna_core.toml``, ``signoff/gain_switch.toml`` and ``signoff/lna_macro.toml``
      - configured netlists, except the compression and model benches, which sweep the schematic with estimated wire loads
      - ``runs/signoff_extracted.csv`` (``make runs/signoff_extracted.csv``), ``runs/corner_figures.csv`` (``make corner-figures``), ``runs/signoff_drawn.csv`` (``make runs/signoff_drawn.csv``), and the tables under doc/tables (``make tables``)
    * - curves run

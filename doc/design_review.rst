@@ -25,7 +25,7 @@ The architecture was reviewed against the specification by hand calculation befo
    * - R3
      - IIP3 at the first design point misses -8 dBm.
      - high
-     - Q1 at 12.4 mA with Rsense relieving the follower. With the gain switch drawn the model's IIP3 is -1.33 dBm at tt and -4.57 dBm at ss_hot, its worst corner (sign-off run of 4c5116f). The 13-level compression sweep, whose fit reaches the 1 dB point, gives -4.14 dBm at tt in the same run and -5.50 dBm at its worst crossing (ff, 1.62 V, 85 C, ``runs/crossings.csv``).
+     - Q1 at 12.4 mA with Rsense relieving the follower. With the gain switch drawn the model's IIP3 is -1.33 dBm at tt and -4.57 dBm at ss_hot, its worst corner (sign-off of the CI run of a5195f4). The 13-level compression sweep, whose fit reaches the 1 dB point, gives -4.14 dBm at tt in the same run and -5.50 dBm at its worst crossing (ff, 1.62 V, 85 C, ``runs/crossings.csv``).
      - model bench at every corner (row iip3); ``runs/two_tone.txt`` (two tones on the schematic, -1.48 dBm at tt and -3.60 dBm at ss_cold at -30 dBm a tone).
    * - R4
      - The mirror's reference exceeds 1.4 V collector-emitter, and iref has no compliance at -40 C.
@@ -196,7 +196,7 @@ The architecture was reviewed against the specification by hand calculation befo
    * - W4
      - Switch channels at DC ground and gates no lower than ground let an off switch conduct from about +1 dBm, and n+ junctions clip near -0.5 V.
      - high
-     - In low gain no switch is off: the bypass and shunt switches are on and the core is off, so no off channel sees the low-gain input. Every switch's channel is DC-blocked by cap_cmim at the RF ports and set through rppd resistors, at ground where the switch is on and at vcc where it is off (high gain, or en low). Up to +5 dBm the low-gain gain moves by at most 0.07 dB, and the output's peaks stay symmetric within 4% on the extracted core (``runs/low_gain_transients_extracted.txt``). The sweep now runs to the 1 dB point, 11.17 to 15.40 dBm over the corners (Y2).
+     - In low gain no switch is off: the bypass and shunt switches are on and the core is off, so no off channel sees the low-gain input. Every switch's channel is DC-blocked by cap_cmim at the RF ports and set through rppd resistors, at ground where the switch is on and at vcc where it is off (high gain, or en low). Up to +5 dBm the low-gain gain moves by at most 0.07 dB, and the output's peaks stay symmetric within 4% on the extracted core (``runs/low_gain_transients_extracted.txt``). The sweep now runs to the 1 dB point, 11.28 to 15.28 dBm over the corners (Y2).
      - p1db_low row (tone_sweep_low bench) at every corner; ``runs/low_gain_transients_extracted.txt``.
    * - W5
      - A cubic fit of a nearly linear bypass reads noise, and a switch turning on is no cubic.
@@ -246,7 +246,7 @@ The architecture was reviewed against the specification by hand calculation befo
    * - Y2
      - No corner compressed by 1 dB in low gain up to +5 dBm, the top of the sweep, so p1db_low was a bound and named no device. Continued to +20 dBm with 15 ns a level, the levels near the point did not settle, because the DC blocks of the bypass channel and of Q1's base charge for tens of ns once a junction conducts on the peaks.
      - medium
-     - The tone sweep steps 1 dB at a time from +4 dBm, holds each level until its last two 12-cycle windows agree within 0.01 dB, and stops at the first level 1.05 dB off. p1db_low is 11.17 to 15.40 dBm. The bypass nMOS sets it at every corner but ss_hot, where the off core's Q1 does.
+     - The tone sweep runs -10, 0 and +4 to +16 dBm in 1 dB steps in one transient, each level from +10 dBm held 60 ns, and reads the levels up to the first 1 dB off, each of which must agree within 0.02 dB over its last two 12-cycle windows. A schedule that paused the transient level by level aborted ngspice in malloc in CI, so the bench pauses nowhere. p1db_low is 11.28 to 15.28 dBm. The bypass nMOS sets it at every corner but ss_hot, where the off core's Q1 does.
      - p1db_low row at every corner (limit unchanged, at least 0 dBm); ``runs/p1db_low_devices.csv`` (``make p1db-devices``); ``tests/test_tone_sweep.py``, ``tests/test_p1db_low_devices.py``.
    * - Y3
      - Mismatch ran only at tt, while the weakest gain corner is ss_bcs_cold.

@@ -44,7 +44,7 @@ Magic extracts the core's supply header, one sg13_hv_pmos of ng = 600 in the sch
 
 ## Results
 
-The datasheet (`doc/datasheet.rst`) gives the figures at every corner with its plots, from the runs it names. The figures below come from one `make signoff` run of commit 4c5116f, whose `signoff run signoff/ennead_front.toml` ends SIGNOFF PASS, copied in `runs/signoff_extracted.csv`. Every row figure but p1db_low, whose sweep is new, is the same as in the run before it, because no circuit or drawing changed. The datasheet's tables come from the same run. The core is simulated from its reduced extraction and the gain switch from signoff's extraction, both capacitance-only, with the route inductance of both leaves and of the top cell's links, the lumped transformer, the tank inductor and the switch's inductors. The worst column covers the lock's five corners and the kept crossing ss_bcs_cold.
+The datasheet (`doc/datasheet.rst`) gives the figures at every corner with its plots, from the runs it names. The figures below come from the sign-off of one fresh-clone `bash .ci/run` of commit a5195f4, whose `signoff run signoff/ennead_front.toml` ends SIGNOFF PASS, copied in `runs/signoff_extracted.csv`. Every row figure but p1db_low, whose sweep is new, is the same as in the run before it, because no circuit or drawing changed. The datasheet's tables come from the same run. The core is simulated from its reduced extraction and the gain switch from signoff's extraction, both capacitance-only, with the route inductance of both leaves and of the top cell's links, the lumped transformer, the tank inductor and the switch's inductors. The worst column covers the lock's five corners and the kept crossing ss_bcs_cold.
 
 | Row | Limit | tt | Worst | Worst corner | Source |
 |---|---|---|---|---|---|
@@ -100,20 +100,20 @@ Every open item of the specification, with its reason, is listed in `signoff/pen
 
 ### Low-gain mode
 
-The low-gain rows are the project's own, at every corner, from the same signoff run, all on the extracted blocks. The two-tone, tone-sweep and mode-step transients ran on the schematic with estimated wire loads until the core's netlist was reduced, because on Magic's netlist they took 5 to 25 minutes a corner. They now run on the configured netlists like the other benches, in 72 to 180 s a corner (one `signoff sim` of each at tt and ss_hot), and each log must name the KLU solver. The tone sweep, which now holds each level until settled and runs to the 1 dB point, takes 114 to 166 s a corner (one `signoff sim` at each corner). The mode-step transient runs with a 40 ps step, so it gives only settling times and power; the gains come from the sp bench, because a 40 ps step with gear reads the settled high-gain tone 2.7 dB low. The model and compression benches, which stay on the wired schematic, print S21 in both modes on the configured netlist beside the wired schematic's (13.85 against 13.81 dB and -5.50 against -5.53 dB at tt).
+The low-gain rows are the project's own, at every corner, from the same signoff run, all on the extracted blocks. The two-tone, tone-sweep and mode-step transients ran on the schematic with estimated wire loads until the core's netlist was reduced, because on Magic's netlist they took 5 to 25 minutes a corner. They now run on the configured netlists like the other benches, in 72 to 180 s a corner (one `signoff sim` of each at tt and ss_hot), and each log must name the KLU solver. The tone sweep, which now runs to +16 dBm at reltol 1e-3, took about 90 s a corner (one `signoff sim` of four corners at once). The mode-step transient runs with a 40 ps step, so it gives only settling times and power; the gains come from the sp bench, because a 40 ps step with gear reads the settled high-gain tone 2.7 dB low. The model and compression benches, which stay on the wired schematic, print S21 in both modes on the configured netlist beside the wired schematic's (13.85 against 13.81 dB and -5.50 against -5.53 dB at tt).
 
 | Corner | S21 high / low | Step | S11 high / low | NF high / low | mu high / low | IIP3 high / low | P1dB low | Power high / low | Settling fall / rise |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 13.85 / -5.50 dB | 19.35 dB | -11.82 / -12.80 dB | 1.66 / 5.11 dB | 1.107 / 1.098 | -1.33 / 29.54 dBm | 13.52 dBm | 42.1 mW / 48 nW | 275 / 98 ns |
-| ss_cold | 12.79 / -5.34 dB | 18.13 dB | -11.89 / -11.79 dB | 1.45 / 4.25 dB | 1.112 / 1.100 | -3.85 / 26.89 dBm | 13.27 dBm | 31.6 mW / 17 nW | 369 / 115 ns |
-| ss_hot | 13.24 / -6.41 dB | 19.64 dB | -9.49 / -11.48 dB | 2.31 / 6.71 dB | 1.115 / 1.112 | -4.57 / 25.17 dBm | 11.17 dBm | 34.0 mW / 10 nW | 484 / 94 ns |
-| ff_cold | 13.05 / -4.99 dB | 18.04 dB | -11.57 / -13.59 dB | 1.21 / 3.79 dB | 1.091 / 1.091 | 1.96 / 32.86 dBm | 15.40 dBm | 50.7 mW / 63 nW | 156 / 102 ns |
-| ff_hot | 14.39 / -5.77 dB | 20.16 dB | -11.71 / -13.39 dB | 1.82 / 5.88 dB | 1.101 / 1.099 | 0.83 / 30.87 dBm | 13.76 dBm | 55.2 mW / 99 nW | 209 / 94 ns |
-| ss_bcs_cold | 11.19 / -5.83 dB | 17.02 dB | -10.65 / -12.52 dB | 1.57 / 4.62 dB | 1.107 / 1.099 | -1.51 / 26.60 dBm | 13.38 dBm | 33.1 mW / 42 nW | 283 / 90 ns |
+| tt | 13.85 / -5.50 dB | 19.35 dB | -11.82 / -12.80 dB | 1.66 / 5.11 dB | 1.107 / 1.098 | -1.33 / 29.54 dBm | 13.39 dBm | 42.1 mW / 48 nW | 275 / 98 ns |
+| ss_cold | 12.79 / -5.34 dB | 18.13 dB | -11.89 / -11.79 dB | 1.45 / 4.25 dB | 1.112 / 1.100 | -3.85 / 26.89 dBm | 13.14 dBm | 31.6 mW / 17 nW | 369 / 115 ns |
+| ss_hot | 13.24 / -6.41 dB | 19.64 dB | -9.49 / -11.48 dB | 2.31 / 6.71 dB | 1.115 / 1.112 | -4.57 / 25.17 dBm | 11.28 dBm | 34.0 mW / 10 nW | 484 / 94 ns |
+| ff_cold | 13.05 / -4.99 dB | 18.04 dB | -11.57 / -13.59 dB | 1.21 / 3.79 dB | 1.091 / 1.091 | 1.96 / 32.86 dBm | 15.28 dBm | 50.7 mW / 63 nW | 156 / 102 ns |
+| ff_hot | 14.39 / -5.77 dB | 20.16 dB | -11.71 / -13.39 dB | 1.82 / 5.88 dB | 1.101 / 1.099 | 0.83 / 30.87 dBm | 13.64 dBm | 55.2 mW / 99 nW | 209 / 94 ns |
+| ss_bcs_cold | 11.19 / -5.83 dB | 17.02 dB | -10.65 / -12.52 dB | 1.57 / 4.62 dB | 1.107 / 1.099 | -1.51 / 26.60 dBm | 13.26 dBm | 33.1 mW / 42 nW | 283 / 90 ns |
 
 The worst high-gain S11 is -9.49 dB at ss_hot, the worst loop margin 7.43 dB at ff_hot, the worst s11_low -11.48 dB at ss_hot and the worst mu_low 1.091 at ff_cold. Before the switch was drawn (`runs/signoff_extracted_before_switch.csv`) they were -10.00 dB at ss_hot, 7.36 dB at ff_hot, -11.31 dB at ss_hot and 1.090 at ff_cold.
 
-The limits: step at least 15 dB, S11 at most -8 dB, NF at most 8 dB, mu at least 1.05, IIP3 at least +5 dBm and input 1 dB compression at least 0 dBm in low gain, power at most 5 mW at tt, settling at most 1 us. High-gain IIP3 is the model's, low-gain IIP3 the two tones' (2.440 and 2.460 GHz, -10 dBm a tone, over whole 50 ns beat periods). Power is from vcc in the mode-step transient's settled segments. The low-gain tone sweep steps 1 dB at a time from +4 dBm, each level held until settled, and stops once the gain has fallen 1 dB (at most at +20 dBm), so p1db_low is a figure at every corner. The bypass nMOS sets it at every corner but ss_hot, where the off core's input device Q1 does, its junctions driven through Cin (`runs/p1db_low_devices.csv`, `make p1db-devices`, each device's dissipation at the levels around the point). Mismatch at ss_bcs_cold, 20 samples in both modes: S21 10.94 to 11.40 dB, S11 -10.90 to -10.27 dB, s11_low -12.67 to -12.28 dB and a step of 16.76 to 17.24 dB, all within the rows. With en low the supply current is at most 0.084 uA in either state of gain (ff, 1.98 V, 85 C), and the largest collector-emitter voltage in low gain is 0.164 V. The real-number model takes its low-gain a1 from the low-gain S21, its a3 from the two-tone run and its NF from the low-gain noise run, and its gain lies within 0.001 dB of the low-gain S21.
+The limits: step at least 15 dB, S11 at most -8 dB, NF at most 8 dB, mu at least 1.05, IIP3 at least +5 dBm and input 1 dB compression at least 0 dBm in low gain, power at most 5 mW at tt, settling at most 1 us. High-gain IIP3 is the model's, low-gain IIP3 the two tones' (2.440 and 2.460 GHz, -10 dBm a tone, over whole 50 ns beat periods). Power is from vcc in the mode-step transient's settled segments. The low-gain tone sweep runs -10, 0 and +4 to +16 dBm in 1 dB steps in one transient, each level from +10 dBm held 60 ns, and the point is read between the levels around the first 1 dB change, so p1db_low is a figure at every corner. The bypass nMOS sets it at every corner but ss_hot, where the off core's input device Q1 does, its junctions driven through Cin (`runs/p1db_low_devices.csv`, `make p1db-devices`, each device's dissipation at the levels around the point). Mismatch at ss_bcs_cold, 20 samples in both modes: S21 10.94 to 11.40 dB, S11 -10.90 to -10.27 dB, s11_low -12.67 to -12.28 dB and a step of 16.76 to 17.24 dB, all within the rows. With en low the supply current is at most 0.084 uA in either state of gain (ff, 1.98 V, 85 C), and the largest collector-emitter voltage in low gain is 0.164 V. The real-number model takes its low-gain a1 from the low-gain S21, its a3 from the two-tone run and its NF from the low-gain noise run, and its gain lies within 0.001 dB of the low-gain S21.
 
 The topology was chosen by `runs/low_gain_study.csv` (`make low-gain-study`), at tt on the wired schematic:
 
@@ -207,7 +207,7 @@ Set up a fresh machine and pass the tests:
 
     apt-get update && apt-get install -y --no-install-recommends make iverilog && make deps test
 
-`make check` runs the model's testbench, draws the three cells and builds their reduced netlists (`make extracted`), and then runs `signoff run` on `signoff/ennead_front.toml`, which runs beside `signoff/lna_core.toml`, `signoff/gain_switch.toml` and `signoff/lna_macro.toml`. Beside the sign-off, `make test` writes the Touchstone files (`make touchstone`, which the tests read back against the sp bench) and runs the tests, logged in build/test.log and printed at the end. It is the command that CI runs, and it fails when any of them fails. `make test` alone also builds the layout and the Touchstone files first, about 2.5 minutes before pytest starts. @@CITIME@@ `signoff sim signoff/ennead_front.toml sp --corner tt` runs one bench at one corner. `make model-test` runs the model's testbench on a typical parameter file, which must pass, and on one with a3 of the wrong sign, one without a3 and one without the low-gain entries, which must all fail.
+`make check` runs the model's testbench, draws the three cells and builds their reduced netlists (`make extracted`), and then runs `signoff run` on `signoff/ennead_front.toml`, which runs beside `signoff/lna_core.toml`, `signoff/gain_switch.toml` and `signoff/lna_macro.toml`. Beside the sign-off, `make test` writes the Touchstone files (`make touchstone`, which the tests read back against the sp bench) and runs the tests, logged in build/test.log and printed at the end. It is the command that CI runs, and it fails when any of them fails. `make test` alone also builds the layout and the Touchstone files first, about 2.5 minutes before pytest starts. A fresh-clone `env HOME=<empty> bash .ci/run` of commit a5195f4 took 20 min 19 s (1219 s) on this machine, with pytest at 343 s beside the sign-off (197 s in the work tree beside a recorded run of two simulations at a time). `signoff sim signoff/ennead_front.toml sp --corner tt` runs one bench at one corner. `make model-test` runs the model's testbench on a typical parameter file, which must pass, and on one with a3 of the wrong sign, one without a3 and one without the low-gain entries, which must all fail.
 
 Recorded runs, too long or too specific for CI, each write their result under runs/ with failures included:
 
