@@ -88,4 +88,4 @@ Operating point at ss, wcs passives, 1.98 V and 85 C
    At that crossing the op and op_low benches stopped with "timestep too small" on the wired schematic. Newton's first steps from all nodes at zero gave the mirror's reference transistor a NaN temperature on its self-heating node ("The temperature limiting function received NaN"), and with en low the KLU solver did not recover through gmin or source stepping. The operating point was marginal, not ill-defined: the sparse solver, the default reltol, en high at the start, or that transistor without self-heating each converged, and no net floated. Both benches now start their transient from zero charge (uic) instead of an operating point, and op reads the en-low voltages only once they have held to 10 mV over two windows. The figures match the operating-point start to 0.2 mV at that crossing, and the crossings rerun measured every row there (``runs/crossings.csv``).
 
 Low-gain tone sweep held too briefly
-   The tone_sweep_low bench stepped a 2.44 GHz tone to +5 dBm, holding each level for 15 ns, and no corner compressed by 1 dB, so p1db_low was only a bound. Continued to +20 dBm with the same holds, the levels near the 1 dB point did not settle. Their last two 12-cycle windows differed by 0.073 dB at +14 dBm at tt and by 0.065 dB at +12 dBm at ss_hot, against the 0.05 dB allowed. Once a junction conducts on the peaks, the DC blocks of the bypass channel and of Q1's base charge over tens of ns, and a level held at +13 dBm at tt read 0.2 dB lower once settled, after about 100 ns, than after 15 ns. The bench then held each level until its last two windows agreed within 0.01 dB, pausing the transient with ``stop when`` and ``resume`` and stopping at the first level 1.05 dB off. It passed at every corner in two runs, but in the fresh-clone CI run ngspice aborted in malloc at ss_cold and ff_cold at its second or third pause, as one trial run at ss_hot had done before. The sweep now runs its whole schedule in one transient with no pause, each level from +10 dBm held 60 ns, and the measure reads the levels up to the first one 1 dB off, each of which must agree within 0.02 dB over its last two windows. That schedule took over 7 minutes a corner at reltol 1e-4, so the bench sets reltol to 1e-3, which ran 2.6 times faster at tt and moved the 1 dB point by 0.03 dB. At 1e-3 the levels of +18 and +19 dBm stopped with timestep too small in the off core's follower diode at ss_hot and ff_hot, so the schedule ends at +16 dBm, above the highest point (ff_cold).
+   The tone_sweep_low bench stepped a 2.44 GHz tone to +5 dBm, holding each level for 15 ns, and no corner compressed by 1 dB, so p1db_low was only a bound. Continued to +20 dBm with the same holds, the levels near the 1 dB point did not settle. Their last two 12-cycle windows differed by 0.073 dB at +14 dBm at tt and by 0.065 dB at +12 dBm at ss_hot, against the 0.05 dB allowed. Once a junction conducts on the peaks, the DC blocks of the bypass channel and of Q1's base charge over tens of ns, and a level held at +13 dBm at tt read 0.2 dB lower once settled, after about 100 ns, than after 15 ns. The bench then held each level until its last two windows agreed within 0.01 dB, pausing the transient with ``stop when`` and ``resume`` and stopping at the first level 1.05 dB off. It passed at every corner in two runs, but in the fresh-clone CI run ngspice aborted in malloc at ss_cold and ff_cold at its second or third pause, as one trial run at ss_hot had done before. The sweep now runs its whole schedule in one transient with no pause, each level from +10 dBm held 60 ns, and the measure reads the levels up to the first one 1 dB off, each of which must agree within 0.02 dB over its last two windows. That schedule to +20 dBm, with 50 ns holds, took 7.5 minutes for three corners run at once at reltol 1e-4, so the bench sets reltol to 1e-3, which ran 2.6 times faster at tt and moved the 1 dB point by 0.03 dB. At 1e-3 the levels of +18 and +19 dBm stopped with timestep too small in the off core's follower diode at ss_hot and ff_hot, so the schedule ends at +16 dBm, above the highest point (ff_cold).
