@@ -86,6 +86,12 @@ def require_settled(pins, drifts, last, path):
                                f"{drift:.3g} dB")
 
 
+def first_moved(gains):
+    """Index of the first level whose gain lies DEVIATION_DB or more from the lowest level's, or None."""
+    moved = np.flatnonzero(np.abs(np.asarray(gains) - gains[0]) >= DEVIATION_DB)
+    return int(moved[0]) if moved.size else None
+
+
 def deviation_point(pins, gains, top_dbm=TOP_DBM):
     """Input level where the gain first moves 1 dB from the lowest level's, interpolated.
 
@@ -93,16 +99,16 @@ def deviation_point(pins, gains, top_dbm=TOP_DBM):
     moves 1 dB gives its top level with neither, and must have reached top_dbm.
     """
     change = gains - gains[0]
-    for index in range(1, len(pins)):
-        if abs(change[index]) >= DEVIATION_DB:
-            spacing = pins[index] - pins[index - 1]
-            if spacing > BRACKET_DB + DB_TOLERANCE:
-                raise MeasureError(f"the gain moved 1 dB between {pins[index - 1]:.2f} and {pins[index]:.2f} dBm, "
-                                   f"levels {spacing:.2f} dB apart, at most {BRACKET_DB:g} dB allowed")
-            target = math.copysign(DEVIATION_DB, change[index])
-            fraction = (target - change[index - 1]) / (change[index] - change[index - 1])
-            point = pins[index - 1] + fraction * spacing
-            return float(point), change[index] < 0, change[index] > 0
+    index = first_moved(gains)
+    if index is not None:
+        spacing = pins[index] - pins[index - 1]
+        if spacing > BRACKET_DB + DB_TOLERANCE:
+            raise MeasureError(f"the gain moved 1 dB between {pins[index - 1]:.2f} and {pins[index]:.2f} dBm, "
+                               f"levels {spacing:.2f} dB apart, at most {BRACKET_DB:g} dB allowed")
+        target = math.copysign(DEVIATION_DB, change[index])
+        fraction = (target - change[index - 1]) / (change[index] - change[index - 1])
+        point = pins[index - 1] + fraction * spacing
+        return float(point), change[index] < 0, change[index] > 0
     if pins[-1] < top_dbm - DB_TOLERANCE:
         raise MeasureError(f"the sweep ends at {pins[-1]:.2f} dBm with the gain within 1 dB, "
                            f"short of {top_dbm:g} dBm")
@@ -117,8 +123,8 @@ def measure(path, top_dbm=TOP_DBM):
         raise MeasureError(f"{path}: {err}") from None
 
     # levels past the first one 1 dB off are not read, so they need not have settled
-    moved = np.flatnonzero(np.abs(gains - gains[0]) >= DEVIATION_DB)
-    top = int(moved[0]) if moved.size else len(pins) - 1
+    moved = first_moved(gains)
+    top = len(pins) - 1 if moved is None else moved
     require_settled(pins, drifts, top, path)
     figures = {
         "gain_small_db": float(gains[0]),

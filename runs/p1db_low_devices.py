@@ -11,7 +11,6 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -21,6 +20,7 @@ sys.path.insert(0, str(ROOT))
 from measure import tone_sweep  # noqa: E402
 from measure.figures import MeasureError, read_columns, require_klu  # noqa: E402
 from measure.mode_settle import Integral  # noqa: E402
+from measure.touchstone import read_toml  # noqa: E402
 
 CONFIG = Path("signoff/ennead_front.toml")
 BENCH = "tone_sweep_low"
@@ -273,13 +273,12 @@ def available_w(emf):
 
 def bracket(pins, gains):
     """Indices of the levels around the 1 dB point, as the sweep's measure finds them."""
-    change = gains - gains[0]
-    for index in range(1, len(pins)):
-        if abs(change[index]) >= tone_sweep.DEVIATION_DB:
-            if change[index] > 0:
-                raise MeasureError(f"the gain rose 1 dB at {pins[index]:.2f} dBm")
-            return index - 1, index
-    raise MeasureError(f"the gain stays within 1 dB up to {pins[-1]:.2f} dBm")
+    index = tone_sweep.first_moved(gains)
+    if index is None:
+        raise MeasureError(f"the gain stays within 1 dB up to {pins[-1]:.2f} dBm")
+    if gains[index] > gains[0]:
+        raise MeasureError(f"the gain rose 1 dB at {pins[index]:.2f} dBm")
+    return index - 1, index
 
 
 def largest(rises):
@@ -372,11 +371,7 @@ def run_corner(corner):
 
 
 def configured_corners():
-    config = tomllib.loads((ROOT / CONFIG).read_text())
-    corners = [corner["name"] for corner in config.get("corner", [])]
-    for include in [config["include"]] if isinstance(config.get("include"), str) else config.get("include", []):
-        corners = [corner["name"] for corner in tomllib.loads((ROOT / include).read_text()).get("corner", [])] + corners
-    return corners
+    return [corner["name"] for corner in read_toml(ROOT / CONFIG, ROOT).get("corner", [])]
 
 
 def main():
