@@ -258,3 +258,8 @@ The architecture was reviewed against the specification by hand calculation befo
      - medium
      - ``layout/lna_macro.py`` brings iref, en and gain to the right edge on Metal4 and Metal5 and writes the LEF abstract with the seven edge pins and an obstruction over the whole outline on every metal. ``make touchstone`` writes the macro's S-parameters from 0.1 to 20 GHz at every corner in both modes on the configured netlists, and its files name their corner, mode, netlists and command.
      - lef check of ``signoff/lna_macro.toml`` and the rebuilt entry for ``lef/lna_macro.lef``; ``tests/test_lef.py``; ``tests/test_touchstone.py`` (each file against the sp bench's S21 within 0.01 dB, garbled and missing files refused).
+   * - Y5
+     - Low-gain compression read as a largest input, though the off Q1's reverse emitter-base swing passes BVEBO (1.0 V least) below it.
+     - low
+     - The datasheet and README say it is no largest input.
+     - No run saves the reverse voltage.

@@ -113,7 +113,7 @@ The low-gain rows are the project's own, at every corner, from the same signoff 
 
 The worst high-gain S11 is -9.49 dB at ss_hot, the worst loop margin 7.43 dB at ff_hot, the worst s11_low -11.48 dB at ss_hot and the worst mu_low 1.091 at ff_cold. Before the switch was drawn (`runs/signoff_extracted_before_switch.csv`) they were -10.00 dB at ss_hot, 7.36 dB at ff_hot, -11.31 dB at ss_hot and 1.090 at ff_cold.
 
-The limits: step at least 15 dB, S11 at most -8 dB, NF at most 8 dB, mu at least 1.05, IIP3 at least +5 dBm and input 1 dB compression at least 0 dBm in low gain, power at most 5 mW at tt, settling at most 1 us. High-gain IIP3 is the model's, low-gain IIP3 the two tones' (2.440 and 2.460 GHz, -10 dBm a tone, over whole 50 ns beat periods). Power is from vcc in the mode-step transient's settled segments. The low-gain tone sweep runs -10, 0 and +4 to +16 dBm in 1 dB steps in one transient, each level from +10 dBm held 60 ns, and the point is read between the levels around the first 1 dB change, so p1db_low is a figure at every corner. The bypass nMOS sets it at every corner but ss_hot, where the off core's input device Q1 does, its junctions driven through Cin (`runs/p1db_low_devices.csv`, `make p1db-devices`, each device's dissipation at the levels around the point). Mismatch at ss_bcs_cold, 20 samples in both modes: S21 10.94 to 11.40 dB, S11 -10.90 to -10.27 dB, s11_low -12.67 to -12.28 dB and a step of 16.76 to 17.24 dB, all within the rows. With en low the supply current is at most 0.084 uA in either state of gain (ff, 1.98 V, 85 C), and the largest collector-emitter voltage in low gain is 0.164 V. The real-number model takes its low-gain a1 from the low-gain S21, its a3 from the two-tone run and its NF from the low-gain noise run, and its gain lies within 0.001 dB of the low-gain S21.
+The limits: step at least 15 dB, S11 at most -8 dB, NF at most 8 dB, mu at least 1.05, IIP3 at least +5 dBm and input 1 dB compression at least 0 dBm in low gain, power at most 5 mW at tt, settling at most 1 us. High-gain IIP3 is the model's, low-gain IIP3 the two tones' (2.440 and 2.460 GHz, -10 dBm a tone, over whole 50 ns beat periods). Power is from vcc in the mode-step transient's settled segments. The low-gain tone sweep runs -10, 0 and +4 to +16 dBm in 1 dB steps in one transient, each level from +10 dBm held 60 ns, and the point is read between the levels around the first 1 dB change, so p1db_low is a figure at every corner. The bypass nMOS sets it at every corner but ss_hot, where the off core's input device Q1 does, its junctions driven through Cin (`runs/p1db_low_devices.csv`, `make p1db-devices`, each device's dissipation at the levels around the point). That point is not a largest input: in low gain, and with en low in either mode, rf_in drives the off Q1's emitter-base junction in reverse through Cin, past npn13G2's BVEBO of 1.0 V least below the point (datasheet, Low-gain mode). Mismatch at ss_bcs_cold, 20 samples in both modes: S21 10.94 to 11.40 dB, S11 -10.90 to -10.27 dB, s11_low -12.67 to -12.28 dB and a step of 16.76 to 17.24 dB, all within the rows. With en low the supply current is at most 0.084 uA in either state of gain (ff, 1.98 V, 85 C), and the largest collector-emitter voltage in low gain is 0.164 V. The real-number model takes its low-gain a1 from the low-gain S21, its a3 from the two-tone run and its NF from the low-gain noise run, and its gain lies within 0.001 dB of the low-gain S21.
 
 The topology was chosen by `runs/low_gain_study.csv` (`make low-gain-study`), at tt on the wired schematic:
 
