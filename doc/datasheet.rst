@@ -228,7 +228,7 @@ A static pin, gain, selects the mode: vcc for high gain and ground for low gain.
 
 .. include:: tables/low_gain.rst
 
-Low-gain IIP3 comes from two tones at 2.440 and 2.460 GHz, -10 dBm a tone, over whole 50 ns beat periods. The input 1 dB compression point comes from a single tone at 2.44 GHz stepped through -10, 0 and +4 to +16 dBm in 1 dB steps in one transient, each level up to +9 dBm held 15 ns and each above it 60 ns. The point is interpolated between the two levels around the first 1 dB change of gain from the gain at -10 dBm, and every level up to that one must agree within 0.02 dB over its last two 12-cycle windows. The bench runs at reltol 1e-3 (see ``doc/failures.rst``). The input 1 dB compression point is not a largest input. In low gain, and with en low in either mode, rf_in drives the off Q1's emitter-base junction in reverse through Cin, and below the compression point that swing exceeds the BVEBO of npn13G2, 1.0 V least and 1.6 V typical (SG13G2 Process Specification, Section 3.1). Reverse emitter-base stress can lower an HBT's current gain, which would move the high-gain bias, S21 and NF. No run of the project saves that reverse voltage, since the tone_sweep_low bench records the junctions' forward voltages only, so no largest input is given. Settling is the time after an edge of gain until the output tone, -30 dBm in, stays within 0.5 dB of its settled amplitude, and power is from vcc in the settled segments of the same transient. The real-number model takes its low-gain a1 from the low-gain S21, its a3 from the two-tone run and its NF from the low-gain noise run.
+Low-gain IIP3 comes from two tones at 2.440 and 2.460 GHz, -10 dBm a tone, over whole 50 ns beat periods. The input 1 dB compression point comes from a single tone at 2.44 GHz stepped through -10, 0 and +4 to +16 dBm in 1 dB steps in one transient, each level up to +9 dBm held 15 ns and each above it 60 ns. The point is interpolated between the two levels around the first 1 dB change of gain from the gain at -10 dBm, and every level up to that one must agree within 0.02 dB over its last two 12-cycle windows. The bench runs at reltol 1e-3 (see ``doc/failures.rst``). The input 1 dB compression point is not a largest input. In low gain, and with en low in either mode, rf_in drives the off Q1's emitter-base junction in reverse through Cin, and below the compression point that swing exceeds the BVEBO of npn13G2, 1.0 V least and 1.6 V typical (SG13G2 Process Specification, Section 3.1). Reverse emitter-base stress can lower an HBT's current gain, which would move the high-gain bias, S21 and NF. No run of the project measures that reverse voltage, since the tone_sweep_low bench reads only each junction's largest forward voltage, so no largest input is given. Settling is the time after an edge of gain until the output tone, -30 dBm in, stays within 0.5 dB of its settled amplitude, and power is from vcc in the settled segments of the same transient. The real-number model takes its low-gain a1 from the low-gain S21, its a3 from the two-tone run and its NF from the low-gain noise run.
 
 The bypass nMOS sets the low-gain compression at every corner but ss_hot, where Q1 of the off core sets it. At the level past the point the bypass channel's dissipation rises by 4.4 to 8.5% of the available power over its share at -10 dBm, as the channel's resistance rises on the peaks, where its least gate-source voltage falls to 1.44 to 1.58 V (tone_sweep_low bench, that level). At ss_hot the off Q1's base-emitter, base-collector and collector-substrate junctions, driven through Cin, rise by 4.6% against 2.7% for the channel. Q1 is the second absorber at tt, ff_cold and ff_hot, and the shunt channel at ss_cold and ss_bcs_cold, and Q6 and the shunt switch's junctions stay off (``runs/p1db_low_devices.csv``, ``make p1db-devices``, which reruns the bench with the devices' currents saved).
 

@@ -262,4 +262,4 @@ The architecture was reviewed against the specification by hand calculation befo
      - Low-gain compression read as a largest input, though the off Q1's reverse emitter-base swing passes BVEBO (1.0 V least) below it.
      - low
      - The datasheet and README say it is no largest input.
-     - No run saves the reverse voltage.
+     - No run measures the reverse voltage.
